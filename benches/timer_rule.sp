@@ -2,6 +2,7 @@
 .include ../cells/bocrin_bitcell.spice
 .include ../cells/bocrin_column.spice
 .include ../cells/bocrin_column_far.spice
+.include ../cells/bocrin_column_io.spice
 .include ../cells/bocrin_decoder.spice
 .include ../cells/bocrin_control.spice
 .include ../cells/bocrin_footer.spice
@@ -40,7 +41,8 @@ XDEC AL0 AL1 AL2 AL3 WPH RPH
 XFOOT SLEEP VGND VDD VSS bocrin_footer
 XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WRL0 WRL1 WRL2 WRL3 WRL4 WRL5 WRL6 WRL7 WRL8 WRL9 WRL10 WRL11 WRL12 WRL13 WRL14 WRL15
-+ LAT PRE_N RPRE_N WEN STROBE D Q BL BLB BRL VDD VGND VSS bocrin_column_far
++ PRE_N RPRE_N WEN DATA DATA_N SO BL BLB BRL VDD VGND VSS bocrin_column_far
+XIO LAT STROBE D SO DATA DATA_N Q VDD VSS bocrin_column_io
 
 * wires of the farthest column
 CBL BL VSS 17.6f
@@ -105,7 +107,7 @@ RFORCE brl_force BRL 1
 .nodeset v(xcol.xcolumn.xcell12.q)={vdd} v(xcol.xcolumn.xcell12.qb)=0
 .nodeset v(xcol.xcolumn.xcell13.q)={vdd} v(xcol.xcolumn.xcell13.qb)=0
 .nodeset v(xcol.xcolumn.xcell14.q)={vdd} v(xcol.xcolumn.xcell14.qb)=0
-.nodeset v(xcol.xcolumn.slave)=0 v(xcol.xcolumn.slave_in)={vdd}
+.nodeset v(xio.slave)=0 v(xio.slave_in)={vdd}
 .nodeset v(xs0.xcell.q)={vdd} v(xs0.xcell.qb)=0
 .nodeset v(xs1.xcell.q)={vdd} v(xs1.xcell.qb)=0
 .nodeset v(xs2.xcell.q)={vdd} v(xs2.xcell.qb)=0
@@ -128,10 +130,10 @@ set num_threads=1
 * Trip point of this column's own sense inverter, CLK low and BRL forced through 1 ohm. The
 * sweep takes 20 mV steps because every point of the whole deck costs about a second, and a
 * ramp in a transient reads the trip about 90 mV low, as the sense output lags near its trip.
-save v(brl) v(xcol.xcolumn.so)
+save v(brl) v(so)
 dc vforce $&supply 0.4 -20m
 let trip_v = -1
-meas dc trip_v when v(xcol.xcolumn.so)=$&half rise=1
+meas dc trip_v when v(so)=$&half rise=1
 set trip_v = "$&trip_v"
 
 alter rforce = 1e12

@@ -17,7 +17,7 @@ XFOOTER sleep vgnd vdd vss bocrin_footer
 * WL15 high, precharges on, write drivers and read off
 XCOLUMN vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss q bl blb brl vdd vgnd vss bocrin_column
++ vss vss vss vss vss so bl blb brl vdd vgnd vss bocrin_column
 
 * sweep sources, connected through 1 mohm when in use
 VQ sweep_q 0 0

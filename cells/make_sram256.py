@@ -14,7 +14,7 @@ CELL_WIDTH_UM = 3.4
 CELL_HEIGHT_UM = 5.5
 WIRE_FF_PER_UM = 0.2
 
-BLOCKS = ["bocrin_bitcell", "bocrin_column", "bocrin_column_far",
+BLOCKS = ["bocrin_bitcell", "bocrin_column", "bocrin_column_far", "bocrin_column_io",
           "bocrin_decoder", "bocrin_control", "bocrin_footer"]
 
 
@@ -40,8 +40,10 @@ def top_level(name, footer_vgnd="VGND", column_vdd="VDD"):
     for column in range(COLUMNS):
         cell = "bocrin_column_far" if column == COLUMNS - 1 else "bocrin_column"
         lines += ["xcol%d %s" % (column, names("WL", ROWS)), "+ %s" % names("WRL", ROWS),
-                  "+ LAT PRE_N RPRE_N WEN STROBE D%d Q%d BL%d BLB%d BRL%d %s VGND VSS %s"
-                  % (column, column, column, column, column, column_vdd, cell)]
+                  "+ PRE_N RPRE_N WEN DATA%d DATA_N%d SO%d BL%d BLB%d BRL%d %s VGND VSS %s"
+                  % (column, column, column, column, column, column, column_vdd, cell),
+                  "xio%d LAT STROBE D%d SO%d DATA%d DATA_N%d Q%d %s VSS bocrin_column_io"
+                  % (column, column, column, column, column, column, column_vdd)]
     lines.append("")
 
     lines.append("* bitline wires, %.1f um at %.1f fF/um" % (ROWS * CELL_HEIGHT_UM, WIRE_FF_PER_UM))

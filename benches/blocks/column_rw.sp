@@ -3,6 +3,7 @@
 .include ../../cells/bocrin_bitcell.spice
 .include ../../cells/bocrin_column.spice
 .include ../../cells/bocrin_column_far.spice
+.include ../../cells/bocrin_column_io.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
@@ -70,7 +71,8 @@ vd d_src 0 PWL(0 {vdd}
 rd d_src d 1k
 
 xcol wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 wrl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wrl15
-+ lat pre_n rpre_n wen strobe d q bl blb brl vdd vgnd 0 bocrin_column_far
++ pre_n rpre_n wen data data_n so bl blb brl vdd vgnd 0 bocrin_column_far
+xio lat strobe d so data data_n q vdd 0 bocrin_column_io
 
 * bitline wires as placed on the top level
 cbl bl 0 17.6f
@@ -110,7 +112,7 @@ xtrip trip_in trip_out trip_vdd 0 bocrin_column_sense
 .nodeset v(xcol.xcolumn.xcell12.q)={vdd} v(xcol.xcolumn.xcell12.qb)=0
 .nodeset v(xcol.xcolumn.xcell13.q)={vdd} v(xcol.xcolumn.xcell13.qb)=0
 .nodeset v(xcol.xcolumn.xcell14.q)={vdd} v(xcol.xcolumn.xcell14.qb)=0
-.nodeset v(xcol.xcolumn.slave)=0 v(xcol.xcolumn.slave_in)={vdd}
+.nodeset v(xio.slave)=0 v(xio.slave_in)={vdd}
 
 .control
 set num_threads=1

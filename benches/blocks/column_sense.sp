@@ -2,7 +2,6 @@
 
 .include ../../cells/bocrin_bitcell.spice
 .include ../../cells/bocrin_column.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
 
@@ -21,13 +20,11 @@ vbrl brl_force 0 {vdd}
 rbrl brl_force brl 1
 
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 rpre_n 0 0 0 q bl blb brl vdd vgnd 0 bocrin_column
++ 0 rpre_n 0 0 0 so bl blb brl vdd vgnd 0 bocrin_column
 
 cbl bl 0 17.6f
 cblb blb 0 17.6f
 cbrl brl 0 17.6f
-cq q 0 10f
-xload 0 q 0 0 vdd vdd load_q sky130_fd_sc_hd__dfxtp_1
 
 * sense copy for the trip table
 vtrip_supply trip_vdd 0 {vdd}
