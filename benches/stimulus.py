@@ -123,13 +123,20 @@ def write_bench(name, cycles, expect_reads=None, polarity=None, sleep=None, extr
     (stim / (name + ".expect")).write_text(text)
 
 
-def write_nodesets(name, cells, polarity=None):
-    """Checkerboard start state: cells is a list of (instance path, row, column)."""
+def write_nodesets(name, cells, polarity=None, high_only=False):
+    """Checkerboard start state: cells is a list of (instance path, row, column).
+
+    With high_only, only each cell's high node gets a nodeset at VDD and its low node is left
+    free, so that the low node settles at the cell's own VGND.
+    """
     lines = [HEADER + "* %s: checkerboard start state of %d cells" % (name, len(cells))]
     for path, row, column in cells:
         bit = (row + column) % 2
-        lines.append(".nodeset v(%s.q)=%s v(%s.qb)=%s"
-                     % (path, level(bit, polarity), path, level(1 - bit, polarity)))
+        if high_only:
+            lines.append(".nodeset v(%s.%s)={vdd}" % (path, "q" if bit else "qb"))
+        else:
+            lines.append(".nodeset v(%s.q)=%s v(%s.qb)=%s"
+                         % (path, level(bit, polarity), path, level(1 - bit, polarity)))
     stim = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "benches/stim")
     stim.mkdir(parents=True, exist_ok=True)
     (stim / (name + ".inc")).write_text("\n".join(lines) + "\n")
@@ -194,7 +201,7 @@ def main():
     hold = [("xcol%d.xcell%d" % (c, r), r, c) for c in range(BITS - 1) for r in range(ROWS)]
     hold += [("xrow%d" % r, r, BITS - 1) for r in range(ROWS - 1)]
     hold += [("xswept", ROWS - 1, BITS - 1)]
-    write_nodesets("hold_nodeset", hold)
+    write_nodesets("hold_nodeset", hold, high_only=True)
     write_nodesets("write_nodeset", [("xcolumn.xcell%d" % r, r, 0) for r in range(ROWS - 1)])
 
 

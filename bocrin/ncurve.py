@@ -156,12 +156,15 @@ def load(path):
     return analyse(*read_curve(path), name=str(path))
 
 
-def hold_figures(folder, notes=None):
-    """Hold figures of the four sweeps in folder. A monostable sweep counts as zero margin and
-    adds a line to notes."""
+HOLD_MODES = ("free", "held")
+
+
+def hold_figures(folder, notes=None, modes=HOLD_MODES):
+    """Hold figures of the Q and QB sweeps of each mode in folder. A monostable sweep counts as
+    zero margin and adds a line to notes."""
     folder = Path(folder)
     margins = {}
-    for mode in ("free", "held"):
+    for mode in modes:
         for node in ("q", "qb"):
             path = folder / f"hold_{node}_{mode}.txt"
             curve = hold_curve(*read_curve(path), name=str(path))
@@ -172,12 +175,12 @@ def hold_figures(folder, notes=None):
             else:
                 margins[node, mode] = (curve.svnm, curve.sinm)
     figures = {}
-    for mode in ("free", "held"):
+    for mode in modes:
         figures[f"svnm_{mode}_mv"] = 1e3 * min(margins[n, mode][0] for n in ("q", "qb"))
         figures[f"sinm_{mode}_ua"] = 1e6 * min(margins[n, mode][1] for n in ("q", "qb"))
     return {
-        "svnm_mv": min(figures["svnm_free_mv"], figures["svnm_held_mv"]),
-        "sinm_ua": min(figures["sinm_free_ua"], figures["sinm_held_ua"]),
+        "svnm_mv": min(figures[f"svnm_{mode}_mv"] for mode in modes),
+        "sinm_ua": min(figures[f"sinm_{mode}_ua"] for mode in modes),
         **figures,
     }
 
@@ -198,6 +201,8 @@ def main(argv=None):
     parser.add_argument("mode", choices=("hold", "write"))
     parser.add_argument("folder", nargs="?", metavar="DIR",
                         help="folder of the bench files (default $SIGNOFF_DIR)")
+    parser.add_argument("--mode", dest="modes", action="append", choices=HOLD_MODES,
+                        help="hold sweeps to read, free or held (default both)")
     args = parser.parse_args(argv)
 
     if args.folder:
@@ -209,7 +214,10 @@ def main(argv=None):
         return 2
     notes = []
     try:
-        figures = hold_figures(folder, notes) if args.mode == "hold" else write_figures(folder)
+        if args.mode == "hold":
+            figures = hold_figures(folder, notes, tuple(args.modes or HOLD_MODES))
+        else:
+            figures = write_figures(folder)
     except (NcurveError, wrdata.WrdataError) as error:
         print(f"ncurve: {error}", file=sys.stderr)
         return 1

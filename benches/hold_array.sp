@@ -1,0 +1,168 @@
+* Bocrin hold_array: settled VGND of the whole array in sleep, for the hold N-curve
+* bocrin.hold runs this deck with the kit header of the corner and sample and the bitcell netlist
+* of the sign-off in front of it; the footer and the start state come from the project's root.
+.include cells/bocrin_footer.spice
+.include benches/stim/hold_nodeset.inc
+.param vdd=1.8
+.csparam supply={vdd}
+
+* In sleep VGND floats at the level where the cells' leakage into it equals the clamp current
+* plus the footer's off current: picoamperes at the cold corners, on a node of tens of megohms.
+* An operating point with VGND free does not converge there at the cold corners, and its
+* fallback, gmin stepping, drops the cells' nodesets. VGND is therefore held by a source and
+* swept from VSS upwards, each point converging from the last with every cell in its state, and
+* bocrin.hold takes the settled level where the source's current crosses zero. A coarse sweep
+* finds the 20 mV in which it does, and two fine sweeps across them, at gmin 1e-16 and at ten
+* times less, give the level and its gmin shift.
+* gmin 1e-16: the default 1e-12 across the array's junctions would outweigh its leakage at the
+* cold corners. At 1e-17 the sweep of the whole array falls back to gmin stepping at many
+* points, which can leave a cell metastable; at ss_cold a sweep of 64 cells put the level
+* 1.0 mV apart at 1e-16 and 1e-17.
+.option gmin=1e-16 klu
+
+* supplies through 2 ohm
+VSUPPLY vdd_drive 0 {vdd}
+RVDD vdd_drive vdd 2
+RVSS vss 0 2
+
+* footer off
+VSLEEP sleep_drive 0 {vdd}
+RSLEEP sleep_drive sleep 1k
+XFOOTER sleep vgnd vdd vss bocrin_footer
+
+* array in sleep
+* The column periphery sits on VDD and VSS, and in sleep its precharges hold every bitline at
+* VDD while the word lines stay low. The cells are therefore placed with their bitlines on VDD
+* and the periphery is left out. It carries no current into VGND and would add about 700
+* devices and four latches a column with no state to the operating point.
+.subckt hold_column VDD VGND VSS
+XCELL0 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL1 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL2 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL3 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL4 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL5 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL6 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL7 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL8 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL9 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL10 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL11 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL12 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL13 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL14 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+XCELL15 VDD VDD VDD VSS VSS VDD VGND VSS bocrin_bitcell
+.ends
+XCOL0 vdd vgnd vss hold_column
+XCOL1 vdd vgnd vss hold_column
+XCOL2 vdd vgnd vss hold_column
+XCOL3 vdd vgnd vss hold_column
+XCOL4 vdd vgnd vss hold_column
+XCOL5 vdd vgnd vss hold_column
+XCOL6 vdd vgnd vss hold_column
+XCOL7 vdd vgnd vss hold_column
+XCOL8 vdd vgnd vss hold_column
+XCOL9 vdd vgnd vss hold_column
+XCOL10 vdd vgnd vss hold_column
+XCOL11 vdd vgnd vss hold_column
+XCOL12 vdd vgnd vss hold_column
+XCOL13 vdd vgnd vss hold_column
+XCOL14 vdd vgnd vss hold_column
+
+* column 15, rows 0 to 14
+XROW0 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW1 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW2 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW3 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW4 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW5 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW6 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW7 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW8 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW9 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW10 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW11 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW12 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW13 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+XROW14 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+
+* the swept cell, row 15 of column 15, storing 0
+XSWEPT vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
+
+
+* VGND held by the sweep
+* The source sits on VGND itself: through a series resistor of 1 mohm its current would be read
+* from a voltage difference of femtovolts, and rounding alone would leave it a few tenths of a
+* picoampere uncertain.
+VHOLD vgnd vss 0
+
+.control
+save v(vgnd) i(vhold)
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xcol{$column}.xcell{$row}.q) v(xcol{$column}.xcell{$row}.qb)
+  end
+end
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  save v(xrow{$row}.q) v(xrow{$row}.qb)
+end
+save v(xswept.q) v(xswept.qb)
+
+* pass 0: coarse sweep up to 0.6 V in 20 mV steps, for the settled level lies between 0.01 and
+* 0.45 V at every corner; pass 1: 4 mV steps across the 20 mV in which the coarse current fell
+* through zero; pass 2: the same with gmin cut ten times
+let coarse_step = 0.02
+foreach pass 0 1 2
+  if $pass = 0
+    set name = coarse
+    option gmin=1e-16
+    dc vhold 0 0.6 0.02
+  else
+    if $pass = 1
+      set name = fine_1e-16
+      let count = mean(i(vhold) gt 0) * length(i(vhold))
+      if count < 1
+        echo "error: the array's current is not positive at VSS"
+        quit 1
+      end
+      if count > length(i(vhold)) - 0.5
+        echo "error: the array's current does not fall through zero below 0.6 V"
+        quit 1
+      end
+      let lo = coarse_step * (count - 1)
+      let hi = lo + coarse_step
+      set lo = "$&lo"
+      set hi = "$&hi"
+      option gmin=1e-16
+    else
+      set name = fine_1e-17
+      option gmin=1e-17
+    end
+    dc vhold $lo $hi 0.004
+  end
+
+  * the weakest cell along the sweep: its split, signed so that a flipped cell is negative
+  let weakest = 0 * v(vgnd) + 1e30
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      if $column = 15
+        if $row = 15
+          set cell = xswept
+        else
+          set cell = xrow{$row}
+        end
+      else
+        set cell = xcol{$column}.xcell{$row}
+      end
+      let parity = ($row + $column) - 2 * floor(($row + $column) / 2)
+      let split = (2 * parity - 1) * (v({$cell}.q) - v({$cell}.qb))
+      let weakest = (split lt weakest) * split + (split ge weakest) * weakest
+    end
+  end
+
+  * current that the array pushes into VGND against the held level
+  let iarray = i(vhold)
+  wrdata hold_array_{$name}.txt iarray weakest
+end
+.endc
+.end

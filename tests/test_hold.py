@@ -1,0 +1,180 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bocrin import hold
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+# A stand-in for ngspice: for the array deck it copies two sweeps of tests/cases/hold_bench and
+# prints log, for the cell deck it copies the held curves of tests/cases/hold and records the
+# level that it was given.
+FAKE_NGSPICE = """#!{python}
+import re, shutil, sys
+from pathlib import Path
+deck = Path(sys.argv[-1])
+text = deck.read_text()
+if "hold_array" in deck.name:
+    print({log!r})
+    for source, target in (({coarse!r}, "hold_array_coarse.txt"),
+                           ({fine!r}, "hold_array_fine_1e-16.txt"),
+                           ({finer!r}, "hold_array_fine_1e-17.txt")):
+        if source:
+            shutil.copy(Path({bench!r}) / source, target)
+else:
+    level = re.search(r"^\\.param vgnd_hold=(.*)$", text, re.M).group(1)
+    Path("level.txt").write_text(level)
+    for node in ("q", "qb"):
+        shutil.copy(Path({cases!r}) / f"hold_{{node}}_held.txt", f"hold_{{node}}_held.txt")
+sys.exit({status})
+"""
+
+
+def fake_environment(tmp_path, monkeypatch, coarse="good_coarse.txt",
+                     fine="good_fine_1e-16.txt", finer="good_fine_1e-17.txt",
+                     log="No. of Data Rows : 6", status=0):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, log=log, coarse=coarse, fine=fine, finer=finer,
+                                        bench=str(CASES / "hold_bench"),
+                                        cases=str(CASES / "hold"), status=status))
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text("* header\n")
+    (run / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.chdir(ROOT)
+    return run
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in text.splitlines() if " = " in line}
+
+
+def test_bench_known_answer(tmp_path, monkeypatch, capsys):
+    run = fake_environment(tmp_path, monkeypatch)
+    assert hold.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    # the lower of the Q and QB held curves of tests/cases/hold, as in test_ncurve
+    assert figures["svnm_mv"] == pytest.approx(724.0, abs=1.0)
+    assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
+    # the settled level of good_fine_1e-16 and its shift to good_fine_1e-17
+    assert figures["vgnd_sleep_mv"] == pytest.approx(391.3, abs=0.05)
+    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(1.2, abs=0.05)
+    assert figures["cell_voltage_v"] == pytest.approx(1.62 - 0.3913, abs=1e-3)
+    assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.3925, abs=1e-3)
+    assert "vgnd_settled_v" not in figures
+    # the cell deck holds VGND at the array's level and both decks run at the corner's supply
+    assert float((run / "level.txt").read_text()) == pytest.approx(0.3913, abs=5e-5)
+    assert ".param vdd=1.62" in (run / "hold_cell.sp").read_text()
+    assert ".param vdd=1.62" in (run / "hold_array.sp").read_text()
+
+
+@pytest.mark.parametrize("coarse, fine, finer, says", [
+    ("good_coarse.txt", "good_fine_1e-16.txt", "shifted_fine_1e-17.txt", "moves by 7.70 mV"),
+    ("good_coarse.txt", "good_fine_1e-16.txt", "outside_fine_1e-17.txt", "does not cross zero"),
+    ("beyond_coarse.txt", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "does not cross zero"),
+    ("twice_coarse.txt", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "one downward zero"),
+    ("flipped_coarse.txt", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "flipped"),
+    ("good_coarse.txt", "good_fine_1e-16.txt", "", "no such file"),
+    ("", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "no such file"),
+])
+def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, finer, says):
+    fake_environment(tmp_path, monkeypatch, coarse=coarse, fine=fine, finer=finer)
+    assert hold.main([]) == 1
+    out = capsys.readouterr()
+    assert says in out.err
+    assert "svnm_mv" not in out.out
+
+
+def test_fine_sweep_off_the_bracket_fails(tmp_path):
+    # a fine sweep that does not span the coarse crossing: the coarse file's own crossing at
+    # 0.3913 V lies outside a fine sweep built from 0.40 V upwards
+    for name in ("good_coarse.txt", "good_fine_1e-17.txt"):
+        (tmp_path / ("hold_array_" + name.split("_", 1)[1])).write_text(
+            (CASES / "hold_bench" / name).read_text())
+    lines = []
+    for k in range(6):
+        v = 0.36 + 0.004 * k
+        lines.append(f" {v:.6e}  {3e-12 * (0.25 - k * 0.1):.6e}  {v:.6e}  1.0")
+    (tmp_path / "hold_array_fine_1e-16.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(hold.HoldError, match="does not span"):
+        hold.array_figures(tmp_path, 1.62)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    text = (CASES / "hold_bench" / "good_coarse.txt").read_text().splitlines()
+    text[7] = text[7].replace("e-", "x-", 1)
+    (tmp_path / "hold_array_coarse.txt").write_text("\n".join(text) + "\n")
+    for name in ("fine_1e-16", "fine_1e-17"):
+        (tmp_path / f"hold_array_{name}.txt").write_text(
+            (CASES / "hold_bench" / f"good_{name}.txt").read_text())
+    with pytest.raises(hold.wrdata.WrdataError):
+        hold.array_figures(tmp_path, 1.62)
+
+
+def test_error_line_fails(tmp_path, monkeypatch, capsys):
+    fake_environment(tmp_path, monkeypatch, log="Error: bad type given for option gmin --")
+    assert hold.main([]) == 1
+    assert "bad type" in capsys.readouterr().err
+
+
+def test_ngspice_failure_fails(tmp_path, monkeypatch, capsys):
+    fake_environment(tmp_path, monkeypatch, status=1)
+    assert hold.main([]) == 1
+    assert "exited with 1" in capsys.readouterr().err
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert hold.main([]) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_level_known_answer(order):
+    level = np.linspace(0.0, 0.8, 401)
+    current = 3e-12 * (np.exp((0.25 - level) / 0.08) - 1)
+    # a sweep given downwards is not a rising series and must fail
+    if order < 0:
+        with pytest.raises(hold.HoldError):
+            hold.settled_level(level[::-1], current[::-1])
+    else:
+        assert hold.settled_level(level, current) == pytest.approx(0.25, abs=2e-4)
+
+
+def test_rising_current_fails():
+    level = np.linspace(0.0, 0.8, 401)
+    current = -3e-12 * (np.exp((0.25 - level) / 0.08) - 1)
+    with pytest.raises(hold.HoldError, match="downward"):
+        hold.settled_level(level, current)
+
+
+def test_deck_text_sets_one_param(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param vdd=1.8\n.param vgnd_hold=0\nR1 a 0 1\n.end\n")
+    text = hold.deck_text(deck, "h.spice", "n.spice", {"vdd": 1.98, "vgnd_hold": 0.125})
+    lines = text.splitlines()
+    assert lines[:3] == ["* title", ".include h.spice", ".include n.spice"]
+    assert ".param vdd=1.98" in lines and ".param vgnd_hold=0.125" in lines
+    assert ".param vdd=1.8" not in lines
+
+
+@pytest.mark.parametrize("body", ["* title\nR1 a 0 1\n", "* title\n.param vdd=1\n.param vdd=2\n",
+                                  "R1 a 0 1\n.param vdd=1\n"])
+def test_deck_text_bad_deck_fails(tmp_path, body):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(body)
+    with pytest.raises(hold.HoldError):
+        hold.deck_text(deck, "h.spice", "n.spice", {"vdd": 1.8})
