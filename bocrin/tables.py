@@ -1,4 +1,4 @@
-"""Sizing tables of sky130 nfet_01v8 and pfet_01v8 at the five corners."""
+"""Sizing tables of sky130 nfet_01v8, pfet_01v8 and pfet_01v8_hvt at the five corners."""
 
 import argparse
 import csv
@@ -35,6 +35,8 @@ CORNERS = [
 ]
 
 GMID_LENGTHS = ["0.15", "0.25", "0.5", "1.0"]
+DEVICES = ["nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"]
+GMID_DEVICES = [(device, length) for device in DEVICES for length in GMID_LENGTHS]
 SWEEP_WIDTH = 1.0
 SWEEP_STEP = 0.005
 
@@ -42,9 +44,8 @@ SWEEP_STEP = 0.005
 OFF_WIDTHS = ["0.42", "1"]
 OFF_DEVICES = [
     (device, width, length)
-    for device, lengths in [("nfet_01v8", GMID_LENGTHS), ("pfet_01v8", GMID_LENGTHS),
-                            ("pfet_01v8_hvt", ["0.15"])]
-    for length in lengths
+    for device in DEVICES
+    for length in GMID_LENGTHS
     for width in OFF_WIDTHS
 ]
 SUMMARY_WIDTH = "0.42"
@@ -57,6 +58,9 @@ GMIN = 1e-18
 GMID_FLOOR = 1e-11
 
 MAX_RUNS = 2
+
+# FO4 chains by name, with the pull-up of their inverters
+FO4_CHAINS = {"inverter": "pfet_01v8", "inverter_hvt": "pfet_01v8_hvt"}
 
 
 class TablesError(RuntimeError):
@@ -95,12 +99,11 @@ def deck(corner, pdk_root):
         "vgn gn 0 0",
         "vgp gp 0 0",
     ]
-    for k, length in enumerate(GMID_LENGTHS, start=1):
+    for k, (device, length) in enumerate(GMID_DEVICES, start=1):
+        gate, drain = ("gn", vdd / 2) if polarity(device) == "nfet" else ("gp", -vdd / 2)
         lines += [
-            f"vdn{k} dn{k} 0 {vdd / 2:g}",
-            mos(f"xn{k}", f"dn{k}", "gn", "0", "0", "nfet_01v8", SWEEP_WIDTH, length),
-            f"vdp{k} dp{k} 0 {-vdd / 2:g}",
-            mos(f"xp{k}", f"dp{k}", "gp", "0", "0", "pfet_01v8", SWEEP_WIDTH, length),
+            f"vdg{k} dg{k} 0 {drain:g}",
+            mos(f"xg{k}", f"dg{k}", gate, "0", "0", device, SWEEP_WIDTH, length),
         ]
 
     lines += ["", "* off-current devices at Vds = VDD, gates on the same sweeps"]
@@ -113,21 +116,24 @@ def deck(corner, pdk_root):
 
     lines += [
         "",
-        "* FO4 chain, stage b1 is measured",
-        ".subckt inverter in out vdd",
-        "* minimum nfet, pfet at twice its width",
-        mos("xn", "out", "in", "0", "0", "nfet_01v8", 0.42, 0.15),
-        mos("xp", "out", "in", "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
-        ".ends",
+        "* FO4 chains, stage b1 is measured, one with pfet_01v8 and one with pfet_01v8_hvt",
         f"vsupply supply 0 {vdd:g}",
         "rsupply supply vdd 2",
         f"vin in_drive 0 pulse(0 {vdd:g} 100p 150p 150p 1.2n 4n)",
         "rin in_drive in 1k",
-        "xa in a vdd inverter",
     ]
-    lines += [f"xb{k} a b{k} vdd inverter" for k in range(1, 5)]
-    lines += [f"xc{k} b1 c{k} vdd inverter" for k in range(1, 5)]
-    lines += [f"xd{k} c1 d{k} vdd inverter" for k in range(1, 5)]
+    for chain, pull_up in FO4_CHAINS.items():
+        lines += [
+            f".subckt {chain} in out vdd",
+            "* minimum nfet, pfet at twice its width",
+            mos("xn", "out", "in", "0", "0", "nfet_01v8", 0.42, 0.15),
+            mos("xp", "out", "in", "vdd", "vdd", pull_up, 0.84, 0.15),
+            ".ends",
+            f"x{chain}_a in {chain}_a vdd {chain}",
+        ]
+        lines += [f"x{chain}_b{k} {chain}_a {chain}_b{k} vdd {chain}" for k in range(1, 5)]
+        lines += [f"x{chain}_c{k} {chain}_b1 {chain}_c{k} vdd {chain}" for k in range(1, 5)]
+        lines += [f"x{chain}_d{k} {chain}_c1 {chain}_d{k} vdd {chain}" for k in range(1, 5)]
 
     lines += [
         "",
@@ -141,14 +147,13 @@ def deck(corner, pdk_root):
     ]
 
     vectors = {"nfet": [], "pfet": []}
-    for k in range(1, len(GMID_LENGTHS) + 1):
-        for side, instance in (("nfet", f"n{k}"), ("pfet", f"p{k}")):
-            vectors[side] += [f"i(vd{instance})"] + [
-                device_vector(f"x{instance}", f"{side}_01v8", quantity)
-                for quantity in ("gm", "gds")]
+    for k, (device, _) in enumerate(GMID_DEVICES, start=1):
+        vectors[polarity(device)] += [f"i(vdg{k})"] + [
+            device_vector(f"xg{k}", device, quantity) for quantity in ("gm", "gds")]
     for k, (device, _, _) in enumerate(OFF_DEVICES, start=1):
         vectors[polarity(device)].append(f"i(vdv{k})")
-    transient = ["v(a)", "v(b1)", "v(gs)", "v(x)"]
+    transient = [f"v({chain}_{stage})" for chain in FO4_CHAINS for stage in ("a", "b1")]
+    transient += ["v(gs)", "v(x)"]
 
     lines += [
         "",
@@ -225,6 +230,11 @@ def off_key(device, width, length):
     return f"ioff {device} W={width} L={length}"
 
 
+def fo4_key(chain):
+    """fo4 for the pfet_01v8 chain, fo4_hvt for the pfet_01v8_hvt one."""
+    return "fo4" + chain.removeprefix("inverter")
+
+
 def extract(corner, folder):
     """Write the corner's CSV tables and return (figures, gm/ID rows by device and length)."""
     vdd = corner.vdd
@@ -232,8 +242,9 @@ def extract(corner, folder):
     sweeps = {}
     for side in ("nfet", "pfet"):
         pairs = wrdata.read_pairs(folder / f"{side}.txt")
+        swept = [entry for entry in GMID_DEVICES if polarity(entry[0]) == side]
         devices = [entry for entry in OFF_DEVICES if polarity(entry[0]) == side]
-        expected = 3 * len(GMID_LENGTHS) + len(devices)
+        expected = 3 * len(swept) + len(devices)
         if len(pairs) != expected:
             raise TablesError(f"{corner.name}: {side}.txt holds {len(pairs)} vectors, "
                               f"expected {expected}")
@@ -241,27 +252,32 @@ def extract(corner, folder):
         if len(vgs) < 2 or abs(vgs[0]) > 1e-9 or abs(vgs[-1] - vdd) > 1e-3:
             raise TablesError(f"{corner.name}: {side} sweep does not run from 0 to VDD")
 
-        for k, length in enumerate(GMID_LENGTHS):
+        for k, (device, length) in enumerate(swept):
             current, gm, gds = (pairs[3 * k + j][1] for j in range(3))
             try:
                 rows = gm_id_table(vgs, current, gm, gds)
             except TablesError as error:
-                raise TablesError(f"{corner.name}: {side}_01v8 L={length}: {error}") from None
-            sweeps[f"{side}_01v8", length] = rows
-            write_csv(folder / f"{side}_01v8_l{length}.csv",
+                raise TablesError(f"{corner.name}: {device} L={length}: {error}") from None
+            sweeps[device, length] = rows
+            write_csv(folder / f"{device}_l{length}.csv",
                       ["vgs_v", "gm_id_per_v", "id_w_a_per_um", "gm_gds"], rows.tolist())
 
-        for (device, width, length), (_, current) in zip(devices,
-                                                         pairs[3 * len(GMID_LENGTHS):]):
+        for (device, width, length), (_, current) in zip(devices, pairs[3 * len(swept):]):
             figures[off_key(device, width, length)] = abs(current[0]) / float(width)
-            if device.endswith("01v8") and length == "0.15" and width == SUMMARY_WIDTH:
-                figures[f"idsat {side}"] = abs(current[-1]) / float(width)
+            if length == "0.15" and width == SUMMARY_WIDTH:
+                figures[f"idsat {device}"] = abs(current[-1]) / float(width)
 
-    (time, a), (_, b1), (_, gate), (_, node) = wrdata.read_pairs(folder / "tran.txt", count=4)
+    waves = wrdata.read_pairs(folder / "tran.txt", count=2 * len(FO4_CHAINS) + 2)
+    time = waves[0][0]
     half = vdd / 2
-    rise = delay(time, a, -1, b1, 1, half, f"{corner.name} FO4 rise")
-    fall = delay(time, a, 1, b1, -1, half, f"{corner.name} FO4 fall")
-    figures["fo4"] = (rise + fall) / 2
+    chains = {}
+    for k, chain in enumerate(FO4_CHAINS):
+        a, b1 = waves[2 * k][1], waves[2 * k + 1][1]
+        rise = delay(time, a, -1, b1, 1, half, f"{corner.name} {chain} FO4 rise")
+        fall = delay(time, a, 1, b1, -1, half, f"{corner.name} {chain} FO4 fall")
+        chains[chain] = (rise, fall)
+        figures[fo4_key(chain)] = (rise + fall) / 2
+    gate, node = waves[-2][1], waves[-1][1]
     figures["stack"] = delay(time, gate, 1, node, -1, half, f"{corner.name} stack discharge")
 
     for key, value in figures.items():
@@ -271,24 +287,30 @@ def extract(corner, folder):
     write_csv(folder / "off_current.csv", ["device", "w_um", "l_um", "ioff_a_per_um"],
               [(d, w, l, figures[off_key(d, w, l)]) for d, w, l in OFF_DEVICES])
     write_csv(folder / "idsat.csv", ["device", "w_um", "l_um", "idsat_a_per_um"],
-              [(f"{side}_01v8", SUMMARY_WIDTH, "0.15", figures[f"idsat {side}"])
-               for side in ("nfet", "pfet")])
-    write_csv(folder / "delay.csv", ["name", "ps"],
-              [("fo4", 1e12 * figures["fo4"]), ("fo4_rise", 1e12 * rise),
-               ("fo4_fall", 1e12 * fall), ("stack_discharge", 1e12 * figures["stack"])])
+              [(device, SUMMARY_WIDTH, "0.15", figures[f"idsat {device}"]) for device in DEVICES])
+    rows = []
+    for chain, (rise, fall) in chains.items():
+        name = fo4_key(chain)
+        rows += [(name, 1e12 * figures[name]), (f"{name}_rise", 1e12 * rise),
+                 (f"{name}_fall", 1e12 * fall)]
+    rows.append(("stack_discharge", 1e12 * figures["stack"]))
+    write_csv(folder / "delay.csv", ["name", "ps"], rows)
     return figures, sweeps
 
 
 SUMMARY_COLUMNS = [
     ("fo4_ps", "fo4", 1e12, ".1f"),
+    ("fo4_hvt_ps", "fo4_hvt", 1e12, ".1f"),
     ("stack_ps", "stack", 1e12, ".1f"),
-    ("idsat_n_ua_um", "idsat nfet", 1e6, ".0f"),
-    ("idsat_p_ua_um", "idsat pfet", 1e6, ".0f"),
+    ("idsat_n_ua_um", "idsat nfet_01v8", 1e6, ".0f"),
+    ("idsat_p_ua_um", "idsat pfet_01v8", 1e6, ".0f"),
+    ("idsat_phvt_ua_um", "idsat pfet_01v8_hvt", 1e6, ".0f"),
     ("ioff_n_l0.15_pa_um", off_key("nfet_01v8", SUMMARY_WIDTH, "0.15"), 1e12, ".3g"),
     ("ioff_n_l0.5_pa_um", off_key("nfet_01v8", SUMMARY_WIDTH, "0.5"), 1e12, ".3g"),
     ("ioff_p_l0.15_pa_um", off_key("pfet_01v8", SUMMARY_WIDTH, "0.15"), 1e12, ".3g"),
     ("ioff_p_l0.5_pa_um", off_key("pfet_01v8", SUMMARY_WIDTH, "0.5"), 1e12, ".3g"),
     ("ioff_phvt_l0.15_pa_um", off_key("pfet_01v8_hvt", SUMMARY_WIDTH, "0.15"), 1e12, ".3g"),
+    ("ioff_phvt_l0.5_pa_um", off_key("pfet_01v8_hvt", SUMMARY_WIDTH, "0.5"), 1e12, ".3g"),
 ]
 
 
@@ -304,7 +326,7 @@ def summary(results):
              for row in table]
     floor = GMIN * max(corner.vdd for corner, _ in results) / float(SUMMARY_WIDTH)
     notes = [f"# Idsat and off current per um at W = {SUMMARY_WIDTH} um and Vds = VDD, "
-             "FO4 the mean of rise and fall",
+             "FO4 the mean of rise and fall, _hvt with pfet_01v8_hvt pull-ups",
              f"# gmin = {GMIN:g} S leaves a floor of {floor * 1e12:.1g} pA/um under the off "
              "currents"]
     return "\n".join(notes + lines) + "\n"

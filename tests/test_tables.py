@@ -33,13 +33,15 @@ def test_deck(corner):
     assert f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}" in lines
     assert f".temp {corner.temp}" in lines
     devices = [line for line in lines if re.match(r"x\S+ .*sky130_fd_pr__", line)]
-    assert len(devices) == 2 * len(tables.GMID_LENGTHS) + len(tables.OFF_DEVICES) + 2 + 2
+    assert len(devices) == (len(tables.GMID_DEVICES) + len(tables.OFF_DEVICES)
+                            + 2 * len(tables.FO4_CHAINS) + 2)
     for line in devices:
         for key in ("w", "l", "ad", "as", "pd", "ps"):
             assert re.search(rf" {key}=[0-9.]+", line), line
         assert " m=" not in line
     assert f"dc vgn 0 {corner.vdd:g} " in text
     assert f"dc vgp 0 {-corner.vdd:g} " in text
+    assert re.search(r"^xp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt ", text, re.M)
 
 
 def test_diffusion():
@@ -94,26 +96,35 @@ def write_corner(folder, vdd=1.8):
     expected = {}
     for side, sign in (("nfet", 1.0), ("pfet", -1.0)):
         columns = []
-        for length in tables.GMID_LENGTHS:
+        swept = [entry for entry in tables.GMID_DEVICES if tables.polarity(entry[0]) == side]
+        for k, (device, length) in enumerate(swept):
             current, gm = ekv(vgs, width=tables.SWEEP_WIDTH, vth=0.3 + 0.1 * float(length))
-            columns += [sign * vgs, -sign * current, sign * vgs, gm, sign * vgs, gm / 30.0]
+            gds = gm / (30.0 + k)
+            columns += [sign * vgs, -sign * current, sign * vgs, gm, sign * vgs, gds]
+            expected[device, length] = 30.0 + k
         devices = [entry for entry in tables.OFF_DEVICES if tables.polarity(entry[0]) == side]
         for k, (device, width, length) in enumerate(devices, start=1):
-            off, on = k * 1e-12 * float(width), 5e-4 * float(width)
+            off, on = k * 1e-12 * float(width), 5e-4 * k * float(width)
             columns += [sign * vgs, -sign * np.linspace(off, on, len(vgs))]
             expected[tables.off_key(device, width, length)] = k * 1e-12
+            if length == "0.15" and width == tables.SUMMARY_WIDTH:
+                expected[f"idsat {device}"] = 5e-4 * k
         np.savetxt(folder / f"{side}.txt", np.column_stack(columns), fmt="%.9e")
 
-    # A falls through VDD/2 at 0.5 ns and rises at 1.5 ns, B1 follows 70 and 90 ps later.
-    # The stack gate crosses at 0.2 ns and its drain 150 ps later.
+    # A falls through VDD/2 at 0.5 ns and rises at 1.5 ns, B1 follows 70 and 90 ps later, and
+    # 110 and 80 ps later in the hvt chain. The stack gate crosses at 0.2 ns and its drain 150 ps
+    # later.
     time = np.round(np.arange(0.0, 3e-9 + 1e-15, 1e-12), 15)
     a = ramp(time, [(0, vdd), (0.45e-9, vdd), (0.55e-9, 0), (1.45e-9, 0), (1.55e-9, vdd),
                     (3e-9, vdd)])
     b1 = ramp(time, [(0, 0), (0.52e-9, 0), (0.62e-9, vdd), (1.54e-9, vdd), (1.64e-9, 0),
                      (3e-9, 0)])
+    b1_hvt = ramp(time, [(0, 0), (0.56e-9, 0), (0.66e-9, vdd), (1.53e-9, vdd), (1.63e-9, 0),
+                         (3e-9, 0)])
     gate = ramp(time, [(0, 0), (0.15e-9, 0), (0.25e-9, vdd), (3e-9, vdd)])
     drain = ramp(time, [(0, vdd), (0.25e-9, vdd), (0.45e-9, 0), (3e-9, 0)])
-    np.savetxt(folder / "tran.txt", np.column_stack([time, a, time, b1, time, gate, time, drain]),
+    np.savetxt(folder / "tran.txt",
+               np.column_stack([time, a, time, b1, time, a, time, b1_hvt, time, gate, time, drain]),
                fmt="%.9e")
     return expected
 
@@ -130,21 +141,46 @@ def test_extract(tmp_path):
     assert figures["fo4"] == pytest.approx(80e-12, abs=0.1e-12)
     assert figures["stack"] == pytest.approx(150e-12, abs=0.1e-12)
     for key, value in expected.items():
-        assert figures[key] == pytest.approx(value, rel=1e-6), key
-    assert figures["idsat nfet"] == pytest.approx(5e-4, rel=1e-6)
+        if isinstance(key, str):
+            assert figures[key] == pytest.approx(value, rel=1e-6), key
+    assert figures["idsat nfet_01v8"] == pytest.approx(5e-4, rel=1e-6)
 
     delays = dict(read_csv(tmp_path / "delay.csv")[1:])
     assert float(delays["fo4_rise"]) == pytest.approx(70, abs=0.1)
     assert float(delays["fo4_fall"]) == pytest.approx(90, abs=0.1)
     off = read_csv(tmp_path / "off_current.csv")
     assert len(off) == 1 + len(tables.OFF_DEVICES)
-    for side in ("nfet", "pfet"):
-        for length in tables.GMID_LENGTHS:
-            rows = read_csv(tmp_path / f"{side}_01v8_l{length}.csv")
-            assert rows[0] == ["vgs_v", "gm_id_per_v", "id_w_a_per_um", "gm_gds"]
-            assert len(rows) > 100
-            assert float(rows[-1][3]) == pytest.approx(30.0, rel=1e-5)
-            assert len(sweeps[f"{side}_01v8", length]) == len(rows) - 1
+    for device, length in tables.GMID_DEVICES:
+        rows = read_csv(tmp_path / f"{device}_l{length}.csv")
+        assert rows[0] == ["vgs_v", "gm_id_per_v", "id_w_a_per_um", "gm_gds"]
+        assert len(rows) > 100
+        assert float(rows[-1][3]) == pytest.approx(expected[device, length], rel=1e-5)
+        assert len(sweeps[device, length]) == len(rows) - 1
+
+
+def test_extract_hvt(tmp_path):
+    expected = write_corner(tmp_path)
+    figures, sweeps = tables.extract(TT, tmp_path)
+
+    assert figures["fo4_hvt"] == pytest.approx(95e-12, abs=0.1e-12)
+    delays = dict(read_csv(tmp_path / "delay.csv")[1:])
+    assert float(delays["fo4_hvt_rise"]) == pytest.approx(110, abs=0.1)
+    assert float(delays["fo4_hvt_fall"]) == pytest.approx(80, abs=0.1)
+    assert float(delays["fo4_rise"]) == pytest.approx(70, abs=0.1)
+
+    # the hvt device keeps its own columns, not those of pfet_01v8 beside it
+    hvt = tables.off_key("pfet_01v8_hvt", tables.SUMMARY_WIDTH, "0.15")
+    regular = tables.off_key("pfet_01v8", tables.SUMMARY_WIDTH, "0.15")
+    assert figures[hvt] == pytest.approx(expected[hvt], rel=1e-6)
+    assert figures[hvt] != pytest.approx(figures[regular], rel=0.1)
+    assert figures["idsat pfet_01v8_hvt"] == pytest.approx(
+        expected["idsat pfet_01v8_hvt"], rel=1e-6)
+    rows = read_csv(tmp_path / "pfet_01v8_hvt_l0.5.csv")
+    assert float(rows[-1][3]) == pytest.approx(expected["pfet_01v8_hvt", "0.5"], rel=1e-5)
+    assert sweeps["pfet_01v8_hvt", "0.5"][-1, 3] != pytest.approx(
+        sweeps["pfet_01v8", "0.5"][-1, 3], rel=0.01)
+    idsat = {row[0]: float(row[3]) for row in read_csv(tmp_path / "idsat.csv")[1:]}
+    assert set(idsat) == set(tables.DEVICES)
 
 
 def test_summary_names_each_corner(tmp_path):
@@ -155,6 +191,7 @@ def test_summary_names_each_corner(tmp_path):
     values = dict(zip(header.split(), row.split()))
     assert values["corner"] == "tt"
     assert values["fo4_ps"] == "80.0"
+    assert values["fo4_hvt_ps"] == "95.0"
     assert values["stack_ps"] == "150.0"
 
 
@@ -202,3 +239,11 @@ def test_cli_fails_without_the_pdk(tmp_path):
     assert result.returncode != 0
     assert "nokit" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_extract_fails_without_the_hvt_chain(tmp_path):
+    write_corner(tmp_path)
+    data = wrdata.read(tmp_path / "tran.txt")
+    np.savetxt(tmp_path / "tran.txt", np.delete(data, [4, 5, 6, 7], axis=1))
+    with pytest.raises(wrdata.WrdataError, match="vectors"):
+        tables.extract(TT, tmp_path)
