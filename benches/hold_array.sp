@@ -10,15 +10,16 @@
 * plus the footer's off current: picoamperes at the cold corners, on a node of tens of megohms.
 * An operating point with VGND free does not converge there at the cold corners, and its
 * fallback, gmin stepping, drops the cells' nodesets. VGND is therefore held by a source and
-* swept from VSS upwards, each point converging from the last with every cell in its state, and
-* bocrin.hold takes the settled level where the source's current crosses zero. A coarse sweep
-* finds the 20 mV in which it does, and two fine sweeps across them, at gmin 1e-16 and at ten
-* times less, give the level and its gmin shift.
-* gmin 1e-16: the default 1e-12 across the array's junctions would outweigh its leakage at the
-* cold corners. At 1e-17 the sweep of the whole array falls back to gmin stepping at many
-* points, which can leave a cell metastable; at ss_cold a sweep of 64 cells put the level
-* 1.0 mV apart at 1e-16 and 1e-17.
-.option gmin=1e-16 klu
+* swept, each point converging from the last with every cell in its state, and bocrin.hold takes
+* the settled level where the source's current falls through zero.
+* The default gmin of 1e-12 across the array's junctions would outweigh its leakage at the cold
+* corners, and lower values do not converge reliably: at 1e-16 the operating point at VSS of 64
+* mismatched cells fell into gmin stepping and left every cell metastable, and in two of four
+* mismatch samples at ss_cold a fine sweep of the whole array at 1e-16 stayed on that branch. At a
+* held VGND the current is linear in gmin, so the sweeps run at 1e-15 and above and bocrin.hold
+* takes them to zero gmin. gmin 1e-15 pulls the level down by about 12 mV at ss_cold, so the fine
+* sweeps run from the coarse crossing up by 60 mV.
+.option gmin=1e-15 klu
 
 * supplies through 2 ohm
 VSUPPLY vdd_drive 0 {vdd}
@@ -109,17 +110,16 @@ end
 save v(xswept.q) v(xswept.qb)
 
 * pass 0: coarse sweep up to 0.6 V in 20 mV steps, for the settled level lies between 0.01 and
-* 0.45 V at every corner; pass 1: 4 mV steps across the 20 mV in which the coarse current fell
-* through zero; pass 2: the same with gmin cut ten times
+* 0.45 V at every corner; passes 1 to 3: 10 mV steps over 60 mV from the last coarse point above
+* zero, at gmin 1e-15, 1e-14 and 1e-13
 let coarse_step = 0.02
-foreach pass 0 1 2
+foreach pass 0 1 2 3
   if $pass = 0
     set name = coarse
-    option gmin=1e-16
+    option gmin=1e-15
     dc vhold 0 0.6 0.02
   else
     if $pass = 1
-      set name = fine_1e-16
       let count = mean(i(vhold) gt 0) * length(i(vhold))
       if count < 1
         echo "error: the array's current is not positive at VSS"
@@ -130,15 +130,21 @@ foreach pass 0 1 2
         quit 1
       end
       let lo = coarse_step * (count - 1)
-      let hi = lo + coarse_step
+      let hi = lo + 0.06
       set lo = "$&lo"
       set hi = "$&hi"
-      option gmin=1e-16
-    else
-      set name = fine_1e-17
-      option gmin=1e-17
+      set name = fine_1e-15
+      option gmin=1e-15
     end
-    dc vhold $lo $hi 0.004
+    if $pass = 2
+      set name = fine_1e-14
+      option gmin=1e-14
+    end
+    if $pass = 3
+      set name = fine_1e-13
+      option gmin=1e-13
+    end
+    dc vhold $lo $hi 0.01
   end
 
   * the weakest cell along the sweep: its split, signed so that a flipped cell is negative

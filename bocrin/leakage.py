@@ -94,8 +94,15 @@ def array_current(state):
     return state.waves["columns"]
 
 
-def figures(awake, asleep, vgnd_low_gmin, vdd):
-    """All figures of the bench, currents in nA or uA, levels in mV."""
+def figures(awake, asleep, vgnd_low_gmin, vdd, from_footer=False):
+    """All figures of the bench, currents in nA or uA, levels in mV.
+
+    With from_footer, the awake array current is the footer current, which carries all that the
+    array sends into VGND while the footer is on, and the sleep array current is that less the
+    fall of the column supply current from the awake to the sleep state. The column periphery
+    draws the same in both states, so it drops out, but so does what the array draws from VDD
+    into the substrate without passing VGND.
+    """
     check_cells(awake)
     check_cells(asleep)
     check_nets(awake, asleep)
@@ -120,6 +127,9 @@ def figures(awake, asleep, vgnd_low_gmin, vdd):
 
     awake_array = mean["awake", "array"]
     sleep_array = mean["sleep", "array"]
+    if from_footer:
+        awake_array = mean["awake", "footer"]
+        sleep_array = awake_array - (mean["awake", "columns"] - mean["sleep", "columns"])
     if awake_array <= 0:
         raise LeakageError(f"awake array current is {1e9 * awake_array:.3f} nA")
     if sleep_array < 0:
@@ -189,10 +199,11 @@ def read_level(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bocrin.leakage", description=__doc__)
-    parser.add_argument("--array", required=True, choices=["cells", "columns"],
+    parser.add_argument("--array", required=True, choices=["cells", "columns", "footer"],
                         help="cells: the array current is the cells' VDD pins plus the bitline "
                         "feeds (PREFIX_array.txt); columns: the whole column supply, which "
-                        "counts the column periphery with the array")
+                        "counts the column periphery with the array; footer: the awake footer "
+                        "current, less the fall of the column supply current in sleep")
     parser.add_argument("--awake", default="leakage_awake", help="prefix of the awake files")
     parser.add_argument("--sleep", default="leakage_sleep", help="prefix of the sleep files")
     parser.add_argument("--gmin", default="leakage_gmin.txt",
@@ -205,7 +216,8 @@ def main(argv=None):
         vdd = wrdata.supply(args.vdd)
         awake = read_state(wrdata.run_path(args.awake), "awake", sensed)
         asleep = read_state(wrdata.run_path(args.sleep), "sleep", sensed)
-        result = figures(awake, asleep, read_level(wrdata.run_path(args.gmin)), vdd)
+        result = figures(awake, asleep, read_level(wrdata.run_path(args.gmin)), vdd,
+                         from_footer=args.array == "footer")
     except (LeakageError, wrdata.WrdataError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         return 1

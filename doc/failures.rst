@@ -197,9 +197,11 @@ checks stop the run, so hold_svnm has no figure at ss_cold.
 
 Cause: the same loss of nodesets as in the wake and leakage benches at the cold corners.
 
-Fix: not found yet. A 5,000-iteration limit, a nodeset on VGND and tight tolerances did not help.
-The next try reaches the sleep state by a transient from the awake operating point, where the
-footer is on and convergence is easy.
+Fix: VGND is no longer left free in the hold bench. It is held by a source and swept up from VSS,
+where the nodesets are exact, and the settled level is where the source's current falls through
+zero (see "Settled VGND from a held sweep" below). A transient from an operating point with
+``.ic`` on each cell's high node kept the states at gmin 1e-15, but at 1e-17 its operating point
+failed dynamic gmin stepping and went on into true gmin stepping for minutes.
 
 Wake time unmeasured at fs_hot
 ------------------------------
@@ -223,7 +225,42 @@ would have taken the run past its time limit.
 Cause: not established. The single-sample runs showed the free-VGND sweeps taking two to four
 times as many time points as the held ones, and varying from sample to sample.
 
-Fix: none yet. The bench is left out of the configuration and hold_svnm is on the pending list.
+Fix: the held curve no longer sweeps the array. The bench is two decks run by ``bocrin.hold``: a
+DC sweep of the whole array with VGND held finds the settled level, and a DC sweep of the swept
+cell alone with its VGND pin held there gives the curves in about a second. In single runs on
+2026-12-25 (``signoff sim signoff/bocrin.toml hold_ncurve --corner C --samples 0``) a run took
+126 s at ss_cold and 109 s at ff_hot (108 s of ngspice CPU time), and the bench is back in the
+configuration.
+
+Settled VGND from a held sweep
+------------------------------
+
+Seen while building the held-VGND sweep of the hold bench at ss_cold, four faults in a row:
+
+- With VGND held through a 1 mohm resistor, the current read off it was quantised to about
+  0.5 pA, as large as the array's whole leakage near the settled level, so the sweep crossed zero
+  some thirty times. Cause: the current was a voltage difference of femtovolts divided by 1 mohm.
+  Fix: the source sits on VGND itself and its own branch current is read.
+- A ``foreach gmin ...`` loop in the deck failed with "bad type given for option gmin". Cause:
+  ngspice control variables share names with options, so the loop variable set the option to a
+  string. Fix: the loop variable has another name.
+- At gmin 1e-17 a 20 mV sweep of the 256 cells fell back to gmin stepping at most points, and
+  after each fallback every cell lay at its metastable point with microamperes into VGND. At
+  1e-16 the nominal runs converged, but in two of four mismatch samples at ss_cold a fine sweep
+  stayed on the metastable branch. Cause: below 1e-15 the first operating point of a sweep does
+  not converge from the nodesets, and gmin stepping drops them. Fix: every sweep runs at gmin
+  1e-15 or above, where the coarse and fine sweeps of all four samples kept every cell in its
+  state. At a held VGND the array's current is nearly linear in gmin, so fine sweeps at 1e-15 and
+  1e-14 are taken to zero gmin, and a third at 1e-13 bounds what the curvature leaves (0.03 to
+  0.07 mV). In the nominal run at ss_cold the level came to 410.6 mV, against 409.1 and 409.4 mV
+  from sweeps at 1e-16 and 1e-17, and 395.9 mV at 1e-15 itself.
+- Taking the level to zero gmin from 1e-14 and 1e-13 instead put it 6 to 8 mV lower than from
+  1e-15 and 1e-14. Cause: at 1e-13 gmin no longer enters linearly. Fix: the level comes from the
+  two lowest values, and the highest only estimates the curvature.
+
+A point of a sweep at which a cell is off its state is dropped and counted, and the crossing must
+lie between points at most three steps apart, so that one stray point of gmin stepping cannot
+set or hide the level.
 
 Write N-curve with five crossings at ss_cold
 --------------------------------------------

@@ -11,9 +11,9 @@ from bocrin import hold
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
-# A stand-in for ngspice: for the array deck it copies two sweeps of tests/cases/hold_bench and
-# prints log, for the cell deck it copies the held curves of tests/cases/hold and records the
-# level that it was given.
+# A stand-in for ngspice: for the array deck it copies sweeps of tests/cases/hold_bench and prints
+# log, for the cell deck it copies the held curves of tests/cases/hold and records the level that
+# it was given.
 FAKE_NGSPICE = """#!{python}
 import re, shutil, sys
 from pathlib import Path
@@ -21,9 +21,7 @@ deck = Path(sys.argv[-1])
 text = deck.read_text()
 if "hold_array" in deck.name:
     print({log!r})
-    for source, target in (({coarse!r}, "hold_array_coarse.txt"),
-                           ({fine!r}, "hold_array_fine_1e-16.txt"),
-                           ({finer!r}, "hold_array_fine_1e-17.txt")):
+    for source, target in {files!r}:
         if source:
             shutil.copy(Path({bench!r}) / source, target)
 else:
@@ -34,14 +32,20 @@ else:
 sys.exit({status})
 """
 
+GMIN = ("1e-15", "1e-14", "1e-13")
 
-def fake_environment(tmp_path, monkeypatch, coarse="good_coarse.txt",
-                     fine="good_fine_1e-16.txt", finer="good_fine_1e-17.txt",
-                     log="No. of Data Rows : 6", status=0):
+
+def fake_environment(tmp_path, monkeypatch, coarse="good_coarse.txt", fine=None,
+                     log="No. of Data Rows : 7", status=0):
+    """fine maps a gmin to a case file, good_fine_GMIN.txt where not given."""
+    files = [(coarse, "hold_array_coarse.txt")]
+    for gmin in GMIN:
+        files.append(((fine or {}).get(gmin, f"good_fine_{gmin}.txt"),
+                      f"hold_array_fine_{gmin}.txt"))
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, log=log, coarse=coarse, fine=fine, finer=finer,
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, log=log, files=files,
                                         bench=str(CASES / "hold_bench"),
                                         cases=str(CASES / "hold"), status=status))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
@@ -58,6 +62,16 @@ def fake_environment(tmp_path, monkeypatch, coarse="good_coarse.txt",
     return run
 
 
+def working_gmin_root(root=0.4, junctions=1000.0, slope=0.08):
+    """Crossing of the case's current at gmin 1e-15, by bisection on the closed form."""
+    lo, hi = 0.3, 0.5
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        current = 3e-12 * (np.exp((root - mid) / slope) - 1) - 1e-15 * junctions * mid
+        lo, hi = (mid, hi) if current > 0 else (lo, mid)
+    return lo
+
+
 def printed(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1])
             for line in text.splitlines() if " = " in line}
@@ -70,29 +84,35 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     # the lower of the Q and QB held curves of tests/cases/hold, as in test_ncurve
     assert figures["svnm_mv"] == pytest.approx(724.0, abs=1.0)
     assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
-    # the settled level of good_fine_1e-16 and its shift to good_fine_1e-17
-    assert figures["vgnd_sleep_mv"] == pytest.approx(391.3, abs=0.05)
-    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(1.2, abs=0.05)
-    assert figures["cell_voltage_v"] == pytest.approx(1.62 - 0.3913, abs=1e-3)
-    assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.3925, abs=1e-3)
+    # the fine sweeps taken to zero gmin, which the case's linear gmin current gives exactly
+    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.3)
+    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=0.3)
+    assert figures["vgnd_gmin_check_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["cell_voltage_v"] == pytest.approx(1.22, abs=1e-3)
+    assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.4, abs=1e-3)
+    assert figures["dropped_points"] == 0
     assert "vgnd_settled_v" not in figures
     # the cell deck holds VGND at the array's level and both decks run at the corner's supply
-    assert float((run / "level.txt").read_text()) == pytest.approx(0.3913, abs=5e-5)
+    assert float((run / "level.txt").read_text()) == pytest.approx(0.4, abs=3e-4)
     assert ".param vdd=1.62" in (run / "hold_cell.sp").read_text()
     assert ".param vdd=1.62" in (run / "hold_array.sp").read_text()
 
 
-@pytest.mark.parametrize("coarse, fine, finer, says", [
-    ("good_coarse.txt", "good_fine_1e-16.txt", "shifted_fine_1e-17.txt", "moves by 7.70 mV"),
-    ("good_coarse.txt", "good_fine_1e-16.txt", "outside_fine_1e-17.txt", "does not cross zero"),
-    ("beyond_coarse.txt", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "does not cross zero"),
-    ("twice_coarse.txt", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "one downward zero"),
-    ("flipped_coarse.txt", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "flipped"),
-    ("good_coarse.txt", "good_fine_1e-16.txt", "", "no such file"),
-    ("", "good_fine_1e-16.txt", "good_fine_1e-17.txt", "no such file"),
+OUTSIDE = {gmin: f"outside_fine_{gmin}.txt" for gmin in GMIN}
+
+
+@pytest.mark.parametrize("coarse, fine, says", [
+    ("good_coarse.txt", {"1e-13": "bent_fine_1e-13.txt"}, "differs by"),
+    ("good_coarse.txt", OUTSIDE, "does not cross zero"),
+    ("beyond_coarse.txt", {}, "does not cross zero"),
+    ("twice_coarse.txt", {}, "one downward zero"),
+    ("dropped_at_crossing_coarse.txt", {}, "points dropped"),
+    ("good_coarse.txt", {"1e-15": "dropped_at_crossing_fine_1e-15.txt"}, "in its state"),
+    ("good_coarse.txt", {"1e-14": ""}, "no such file"),
+    ("", {}, "no such file"),
 ])
-def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, finer, says):
-    fake_environment(tmp_path, monkeypatch, coarse=coarse, fine=fine, finer=finer)
+def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, says):
+    fake_environment(tmp_path, monkeypatch, coarse=coarse, fine=fine)
     assert hold.main([]) == 1
     out = capsys.readouterr()
     assert says in out.err
@@ -102,25 +122,34 @@ def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, fine
 def test_fine_sweep_off_the_bracket_fails(tmp_path):
     # a fine sweep that does not span the coarse crossing: the coarse file's own crossing at
     # 0.3913 V lies outside a fine sweep built from 0.40 V upwards
-    for name in ("good_coarse.txt", "good_fine_1e-17.txt"):
-        (tmp_path / ("hold_array_" + name.split("_", 1)[1])).write_text(
-            (CASES / "hold_bench" / name).read_text())
+    (tmp_path / "hold_array_coarse.txt").write_text(
+        (CASES / "hold_bench" / "good_coarse.txt").read_text())
     lines = []
     for k in range(6):
         v = 0.36 + 0.004 * k
         lines.append(f" {v:.6e}  {3e-12 * (0.25 - k * 0.1):.6e}  {v:.6e}  1.0")
-    (tmp_path / "hold_array_fine_1e-16.txt").write_text("\n".join(lines) + "\n")
+    for gmin in GMIN:
+        (tmp_path / f"hold_array_fine_{gmin}.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(hold.HoldError, match="does not span"):
         hold.array_figures(tmp_path, 1.62)
+
+
+def test_point_off_its_state_is_dropped(tmp_path, monkeypatch, capsys):
+    fake_environment(tmp_path, monkeypatch, coarse="flipped_coarse.txt")
+    assert hold.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["dropped_points"] == 1
+    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.3)
+    assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.4, abs=1e-3)
 
 
 def test_garbled_sweep_fails(tmp_path):
     text = (CASES / "hold_bench" / "good_coarse.txt").read_text().splitlines()
     text[7] = text[7].replace("e-", "x-", 1)
     (tmp_path / "hold_array_coarse.txt").write_text("\n".join(text) + "\n")
-    for name in ("fine_1e-16", "fine_1e-17"):
-        (tmp_path / f"hold_array_{name}.txt").write_text(
-            (CASES / "hold_bench" / f"good_{name}.txt").read_text())
+    for gmin in GMIN:
+        (tmp_path / f"hold_array_fine_{gmin}.txt").write_text(
+            (CASES / "hold_bench" / f"good_fine_{gmin}.txt").read_text())
     with pytest.raises(hold.wrdata.WrdataError):
         hold.array_figures(tmp_path, 1.62)
 

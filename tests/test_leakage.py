@@ -69,6 +69,25 @@ def test_known_case_from_the_column_supply():
     assert "sleep_cells_vdd_na" not in result
 
 
+def test_known_case_from_the_footer(case):
+    # sleep column supply held at 1800 nA: 1000 nA of awake footer current less the 200 nA fall
+    edit(case / "sleep_wave.txt", 5, lambda t, v: 0 * v + 1800 * NA)
+    awake, asleep = read(case, sensed=False)
+    result = leakage.figures(awake, asleep, leakage.read_level(case / "gmin.txt"), VDD,
+                             from_footer=True)
+    assert result["awake_array_na"] == pytest.approx(1000)
+    assert result["sleep_array_na"] == pytest.approx(800)
+    assert result["sleep_ratio_pct"] == pytest.approx(80)
+
+
+def test_footer_case_with_a_larger_fall_fails():
+    # the column supply falls by 1050 nA, more than the 1000 nA of awake footer current
+    awake, asleep = read(sensed=False)
+    with pytest.raises(leakage.LeakageError, match="sleep array current"):
+        leakage.figures(awake, asleep, leakage.read_level(CASE / "gmin.txt"), VDD,
+                        from_footer=True)
+
+
 def test_bitlines_count_in_both_states(case):
     # the bitline feeds doubled: (350 + 200) / (1200 + 600)
     for state in ("awake", "sleep"):

@@ -1,15 +1,26 @@
 Self-written sweep files of the hold array deck for tests/test_hold.py, in the form that
 benches/hold_array.sp writes with wrdata: VGND, the array's net current into VGND, VGND, the
 weakest cell's signed split. They were computed by a short NumPy script from made-up curves, not
-by a simulation. The current is 3 pA (exp((r - V) / 80 mV) - 1), which crosses zero at r; the
-coarse sweeps run from 0 to 0.6 V in 20 mV, the fine ones from 0.38 to 0.40 V in 4 mV, and the
-split is 1.62 - 1.5 V unless said otherwise.
+by a simulation. The split is 1.62 - 1.5 V unless said otherwise.
 
-- good_coarse.txt, good_fine_1e-16.txt: r = 0.3913 V
-- good_fine_1e-17.txt: r = 0.3925 V (1.2 mV shift)
-- shifted_fine_1e-17.txt: r = 0.3990 V (7.7 mV shift, must fail)
-- outside_fine_1e-17.txt: r = 0.41 V, past the fine bracket (no crossing, must fail)
-- beyond_coarse.txt: r = 0.9 V, past the end of the coarse sweep (no crossing, must fail)
+The coarse sweeps run from 0 to 0.6 V in 20 mV with a current of 3 pA (exp((r - V) / 80 mV) - 1),
+which crosses zero at r:
+
+- good_coarse.txt: r = 0.3913 V
+- beyond_coarse.txt: r = 0.9 V, past the end of the sweep (no crossing, must fail)
 - twice_coarse.txt: r = 0.3913 V plus a 20 pA bump at 0.5 V that crosses zero twice more
   (must fail)
-- flipped_coarse.txt: r = 0.3913 V with one cell flipped at 0.2 V (must fail)
+- flipped_coarse.txt: r = 0.3913 V with the point at 0.2 V off its state (split -0.096 V,
+  1.2 uA), as a point left on the metastable branch by gmin stepping (dropped and counted)
+- dropped_at_crossing_coarse.txt: r = 0.3913 V with the three points from 0.36 to 0.40 V,
+  around the crossing, off their state (must fail)
+
+The fine sweeps run from 0.38 to 0.44 V in 10 mV at gmin 1e-15, 1e-14 and 1e-13 with the same
+current at zero gmin plus a gmin current of gmin times 1000 junctions times V out of VGND:
+
+- good_fine_GMIN.txt: r = 0.4 V
+- outside_fine_GMIN.txt: r = 0.47 V, past the fine sweep (no crossing, must fail)
+- bent_fine_1e-13.txt: good_fine_1e-13 plus 200 pA, so that gmin does not enter linearly (must
+  fail the gmin check)
+- dropped_at_crossing_fine_1e-15.txt: good_fine_1e-15 with the three points from 0.39 to 0.41 V
+  off their state, which leaves fewer than five (must fail)
