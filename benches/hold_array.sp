@@ -17,8 +17,8 @@
 * mismatched cells fell into gmin stepping and left every cell metastable, and in two of four
 * mismatch samples at ss_cold a fine sweep of the whole array at 1e-16 stayed on that branch. At a
 * held VGND the current is linear in gmin, so the sweeps run at 1e-15 and above and bocrin.hold
-* takes them to zero gmin. gmin 1e-15 pulls the level down by about 12 mV at ss_cold, so the fine
-* sweeps run from the coarse crossing up by 60 mV.
+* takes them to zero gmin. gmin 1e-15 pulled the level down by 7 to 32 mV in four mismatch samples
+* at ss_cold, so the fine sweeps run up by 80 mV from the last coarse point above zero.
 .option gmin=1e-15 klu
 
 * supplies through 2 ohm
@@ -109,15 +109,15 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 end
 save v(xswept.q) v(xswept.qb)
 
-* pass 0: coarse sweep up to 0.6 V in 20 mV steps, for the settled level lies between 0.01 and
-* 0.45 V at every corner; passes 1 to 3: 10 mV steps over 60 mV from the last coarse point above
+* pass 0: coarse sweep up to 0.6 V in 40 mV steps, for the settled level lies between 0.01 and
+* 0.45 V at every corner; passes 1 to 3: 10 mV steps over 80 mV from the last coarse point above
 * zero, at gmin 1e-15, 1e-14 and 1e-13
-let coarse_step = 0.02
+let coarse_step = 0.04
 foreach pass 0 1 2 3
   if $pass = 0
     set name = coarse
     option gmin=1e-15
-    dc vhold 0 0.6 0.02
+    dc vhold 0 0.6 0.04
   else
     if $pass = 1
       let count = mean(i(vhold) gt 0) * length(i(vhold))
@@ -130,7 +130,7 @@ foreach pass 0 1 2 3
         quit 1
       end
       let lo = coarse_step * (count - 1)
-      let hi = lo + 0.06
+      let hi = lo + 0.08
       set lo = "$&lo"
       set hi = "$&hi"
       set name = fine_1e-15

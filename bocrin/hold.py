@@ -45,7 +45,7 @@ MIN_SPLIT = 0.5
 # a sign of the array's current counts once it leaves this band (A)
 HYSTERESIS_A = 1e-14
 
-# points of the shortest sweep: the fine sweeps have seven
+# points of the shortest sweep: the fine sweeps have nine
 MIN_SWEEP_POINTS = 5
 
 # the points on either side of a crossing may be this many steps apart after dropped points

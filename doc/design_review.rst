@@ -5,7 +5,8 @@ The plan of the macro was checked before any circuit was drawn, by reading it an
 concrete cases through it by hand: headroom and timing at the worst corner with real loads, the
 order of the control edges, the sleep and wake sequence, and the CPU time of the longest run.
 Nothing was simulated for it. Each fault below came with a failing case, and the plan was changed
-before design started. A second pass over the plan and the specification added S1 and S2.
+before design started. A second pass over the plan and the specification added S1 and S2, and a
+review of the first landing of the whole macro added L1 to L3 and P4.
 
 The last column says whether the test or run exists in this repository and what it showed in the
 sign-off run named in the README. "Pending" means that the case is on ``signoff/pending``.
@@ -60,9 +61,13 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        lifts it, so SVNM would read 30 to 100 mV high.
      - The swept cell's VGND pin is also held at the settled level of the same corner and sample,
        and the lower figure counts.
-     - hold_ncurve prints both figures; the extraction picks the lower (pytest cases in both
-       orders).
-     - Exists. With 2 samples at tt the held curve set SVNM (617 to 640 mV against 656 to 985 mV free). At ss_cold the bench stops on its own state checks, and the bench is left out of CI because its samples at tt ran for up to 12 minutes, so hold_svnm is pending.
+     - hold_ncurve prints the held figures; the extraction picks the lower of the Q and QB sweeps
+       (pytest cases in both orders).
+     - Exists for the held curve, which runs in CI at every corner and sample as a DC sweep of the
+       swept cell alone with its VGND pin held at the array's settled level (4 samples at ss_cold
+       on 2026-12-25 gave 494.7 to 551.1 mV). In the earlier runs with both curves the held one
+       set SVNM in every sample. The free curve on the whole array is not built yet as its own
+       row (pending).
    * - R6
      - medium
      - A SLEEP that changes inside the clock's high phase lets a write captured while SLEEP was high
@@ -109,8 +114,13 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        settled VGND would be a simulator artefact.
      - gmin = 1e-15 in the sleep benches, and each prints how far VGND moves when gmin is cut ten
        times more (at most 5 mV).
-     - hold_ncurve, wake and leakage print vgnd_gmin_shift_mv.
-     - Exists. VGND moved 0.18 mV at tt and 0.003 mV at ff_hot in the wake bench, 0.002 mV at ff_hot in the leakage bench, and 0.45 mV at tt in the hold bench. At ss_cold the hold bench's cut-gmin operating point falls into gmin stepping (pending).
+     - wake and leakage print vgnd_gmin_shift_mv. The hold bench holds VGND and sweeps it at gmin
+       1e-15 and 1e-14, takes the current to zero gmin, and prints vgnd_gmin_check_mv, what a
+       third sweep at 1e-13 shows the curvature in gmin leaves (at most 5 mV).
+     - Exists. VGND moved 0.18 mV at tt and 0.003 mV at ff_hot in the wake bench and 0.002 mV at
+       ff_hot in the leakage bench. In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
+       in 4 samples, where gmin 1e-15 alone would have put VGND 7 to 32 mV low. Below 1e-15 the
+       whole-array sweeps do not converge reliably (see the failure notes).
    * - R12
      - medium
      - An inverter-chain strobe timer does not slow toward hot as the NMOS read stack does, so the
@@ -166,3 +176,43 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        the power and rw_corner benches run at tt.
      - Exists. The decoder now draws 0.20 pJ a cycle at tt, and rw_corner reads 128 of 128 bits
        at tt and ff_hot.
+   * - L1
+     - medium
+     - The power bench's load flip-flops drew from the macro's supply, about 2 uA of its 108.2 uA
+       at tt, so the supply-current figure was not the macro's alone.
+     - The loads sit on their own supply, and the bench splits the macro's supply by block and
+       prints the energy a cycle of each.
+     - power bench at tt.
+     - Exists. The macro alone draws 106.8 uA at tt (the loads 2.17 uA), still over the limit
+       (pending). The block table is in the README.
+   * - L2
+     - high
+     - The leakage bench takes the array's sleep current from VGND's side, so what the array draws
+       from VDD into the substrate, which sleep does not cut, is left out. Counted from VDD on the
+       array-and-footer deck the share is 34.7 % against 22.1 %.
+     - The row's figure counts every current that the array draws in both states, with the partial
+       figures beside it.
+     - leakage bench at ff_hot.
+     - Not built. bocrin.leakage can count the cells' VDD pins and bitline feeds, but the sensed
+       top level does not yet split the cells' supply from the column periphery, so the row still
+       takes the figure from VGND's side (22.4 % at ff_hot, pending as its own item).
+   * - L3
+     - medium
+     - The leakage ratio, the wake time, the read and retention counts and the timer ratio were
+       computed in ngspice control language, which no test covers.
+     - They move into the Python package as post scripts with short tests: a known answer, unequal
+       values in both orders where a worst is picked, and missing or garbled input.
+     - pytest cases for bocrin.leakage, bocrin.wake and bocrin.hold.
+     - Exists for the leakage, wake, read and retention figures and the hold bench's settled
+       level, and the tests pass. The timer ratio waits for the column bench (pending).
+   * - P4
+     - high
+     - The hold N-curve bench at 24 samples and five corners is 120 runs, several of which took 8 to
+       12 minutes, so CI would pass its time limit.
+     - The held curve is a DC sweep of the swept cell alone with its VGND pin held at the level
+       that DC sweeps of the array give in the same run, the free curve runs on the whole array
+       without mismatch as its own row, and the CPU time of a run is printed.
+     - CI wall time, hold_ncurve in the configuration.
+     - Exists for the held curve, which is back in the configuration. A run took 85 to 101 s of
+       ngspice CPU time at ss_cold and 155 to 170 s at tt on 2026-12-25. The free curve is not
+       built yet (pending).

@@ -225,12 +225,12 @@ would have taken the run past its time limit.
 Cause: not established. The single-sample runs showed the free-VGND sweeps taking two to four
 times as many time points as the held ones, and varying from sample to sample.
 
-Fix: the held curve no longer sweeps the array. The bench is two decks run by ``bocrin.hold``: a
-DC sweep of the whole array with VGND held finds the settled level, and a DC sweep of the swept
-cell alone with its VGND pin held there gives the curves in about a second. In single runs on
-2026-12-25 (``signoff sim signoff/bocrin.toml hold_ncurve --corner C --samples 0``) a run took
-126 s at ss_cold and 109 s at ff_hot (108 s of ngspice CPU time), and the bench is back in the
-configuration.
+Fix: the held curve no longer sweeps the array. The bench is two decks run by ``bocrin.hold``: DC
+sweeps of the whole array with VGND held find the settled level, and a DC sweep of the swept cell
+alone with its VGND pin held there gives the curves in about a second. In single runs of
+2026-12-25 with two or four mismatch samples a corner (``signoff sim signoff/bocrin.toml
+hold_ncurve --corner C --samples N``) a run took 85 to 170 s of ngspice CPU time, most at tt, and
+the bench is back in the configuration.
 
 Settled VGND from a held sweep
 ------------------------------

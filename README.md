@@ -37,9 +37,9 @@ The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`
 asks for them. That run ended in SIGNOFF FAIL for one reason only: one write N-curve sample at
 ss_cold had five zero crossings, which the extraction then rejected. The extraction was changed
 afterwards, and its write_trip figures come from running it again over the 120 run folders of that
-CI run. The hold N-curve figures come from single-corner runs with 2 mismatch samples
-(`signoff sim ... hold_ncurve --samples 2`), because that bench is out of CI until it is faster.
-Every block is a first-cut schematic with estimated wire loads, so no figure here is after
+CI run. The hold N-curve, supply-current and leakage figures come from single-corner runs of
+2026-12-25 made after that CI run (`signoff sim signoff/bocrin.toml BENCH --corner C --samples N`,
+N as the row says), because those benches changed since. Every block is a first-cut schematic with estimated wire loads, so no figure here is after
 extraction.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
@@ -50,19 +50,30 @@ extraction.
 | bounce_margin | at least 150 mV | 289.5 mV | fs_hot | tt 578, ss_cold 639, ff_hot 398, sf_hot 428 |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 490 mV | sf_hot | tt 659, ss_cold 611, ff_hot 652, fs_hot 721 |
-| hold_svnm | at least 80 mV, mean minus 3 sigma | 512 mV (2 samples) | sf_hot | tt 578, ff_hot 669, fs_hot 698 (2 samples each); ss_cold gives no figure (bench fault) |
-| hold_sinm (stretch) | at least 20 uA | 7.8 uA, missed | tt | |
+| hold_svnm | at least 80 mV, mean minus 3 sigma | 455.9 mV (4 samples) | ss_cold | tt 607.6, ff_hot 693.4, fs_hot 711.7, sf_hot 523.7 (2 samples each) |
+| hold_sinm (stretch) | at least 20 uA | 146.4 uA | tt | |
 | wake_time | at most 10 ns | 0.16 ns | ss_cold | tt 0.09, ff_hot 0.05, fs_hot 0, sf_hot 0.07 |
 | wake_read | at least 32 bits | 24 bits, missed (bench fault) | ss_cold | 32 at the other four |
 | retention | at least 512 bits | 384 bits, missed (bench fault) | ss_cold | 512 at the other four |
-| sleep_leakage | at most 35 % | 22.1 % | ff_hot | |
-| sleep_current (stretch) | at most 2 uA | 31.4 uA, missed | ff_hot | |
-| supply_current | at most 100 uA | 108.2 uA, missed | tt | |
+| sleep_leakage | at most 35 % | 22.4 % | ff_hot | |
+| sleep_current (stretch) | at most 2 uA | 26.4 uA, missed | ff_hot | |
+| supply_current | at most 100 uA | 106.8 uA, missed | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
 | sleep_entry_vgnd (own row) | at most 80 mV | 53.4 mV | ff_hot | fs_hot 32.2 |
 
 A wake time of zero means that VGND was already within 50 mV of ground when the footer turned
 on, because junction leakage holds it there in sleep at fs_hot.
+
+The hold N-curve is the held curve: a DC sweep of the swept cell alone with its VGND pin held at
+the level where the whole array settles in sleep for the same corner and sample. That level comes
+from DC sweeps of the array with VGND held, taken to zero gmin (410.6 mV at ss_cold and 284.6 mV
+at tt in the runs without mismatch). The mismatch of the minimum-size clamp spreads it from 376
+to 451 mV over four samples at ss_cold. A run takes 80 to 170 s of ngspice CPU time.
+
+The supply current is the macro's alone: the Q-load flip-flops have their own supply. By block,
+a cycle at tt takes 1.43 pJ in the control, 1.42 pJ in the 16 columns (array, bitlines, BRL and
+sense), 0.81 pJ in the data latches and output registers with their Q loads, 0.20 pJ in the
+decoder and nothing measurable in the footer.
 
 The sleep array leakage is taken as the current that the array sends into VGND, from the awake
 footer current less the fall in column supply current between the awake and the sleep state. At
