@@ -159,7 +159,11 @@ Fix: not found yet, and the two rows stand as missed at ss_cold. Holding both st
 ``.ic`` pinned the low nodes at 0 V instead of at VGND, and the start check failed with VGND
 0.60 V away from its operating point. Allowing 2,000 Newton iterations before gmin stepping ran
 for 18 minutes and then stepped anyway. The next try holds only the high node of each cell, which
-needs one deck per polarity.
+needs one deck per polarity. With its figures moved into Python and an operating point at gmin
+1e-16 before the one at 1e-15, the bench read 8 of 16 and kept 128 of 256 cells in both polarities
+at ss_cold (``signoff sim signoff/bocrin.toml wake --corner ss_cold``, 2026-12-25). The hold
+bench has since shown that holding VGND by a source keeps every cell's state at ss_cold, so the
+next try holds VGND through the sleep operating point and releases it before the transient.
 
 Swept cell metastable in the hold N-curve bench
 -----------------------------------------------

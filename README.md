@@ -37,8 +37,8 @@ The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`
 asks for them. That run ended in SIGNOFF FAIL for one reason only: one write N-curve sample at
 ss_cold had five zero crossings, which the extraction then rejected. The extraction was changed
 afterwards, and its write_trip figures come from running it again over the 120 run folders of that
-CI run. The hold N-curve, supply-current and leakage figures come from single-corner runs of
-2026-12-25 made after that CI run (`signoff sim signoff/bocrin.toml BENCH --corner C --samples N`,
+CI run. The hold N-curve, supply-current and leakage figures and the wake figures at ss_cold come
+from single-corner runs of 2026-12-25 made after that CI run (`signoff sim signoff/bocrin.toml BENCH --corner C --samples N`,
 N as the row says), because those benches changed since. Every block is a first-cut schematic with estimated wire loads, so no figure here is after
 extraction.
 
@@ -53,8 +53,8 @@ extraction.
 | hold_svnm | at least 80 mV, mean minus 3 sigma | 455.9 mV (4 samples) | ss_cold | tt 607.6, ff_hot 693.4, fs_hot 711.7, sf_hot 523.7 (2 samples each) |
 | hold_sinm (stretch) | at least 20 uA | 146.4 uA | tt | |
 | wake_time | at most 10 ns | 0.16 ns | ss_cold | tt 0.09, ff_hot 0.05, fs_hot 0, sf_hot 0.07 |
-| wake_read | at least 32 bits | 24 bits, missed (bench fault) | ss_cold | 32 at the other four |
-| retention | at least 512 bits | 384 bits, missed (bench fault) | ss_cold | 512 at the other four |
+| wake_read | at least 32 bits | 16 bits, missed (bench fault) | ss_cold | 32 at the other four |
+| retention | at least 512 bits | 256 bits, missed (bench fault) | ss_cold | 512 at the other four |
 | sleep_leakage | at most 35 % | 22.4 % | ff_hot | |
 | sleep_current (stretch) | at most 2 uA | 26.4 uA, missed | ff_hot | |
 | supply_current | at most 100 uA | 106.8 uA, missed | tt | |
