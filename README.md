@@ -109,7 +109,7 @@ run ends in SIGNOFF OPEN and every item that is not met is listed, with its figu
 |---|---|
 | cells/ | One subcircuit a block; `bocrin_sram256.spice` is typed out by `cells/make_sram256.py` |
 | benches/ | The ngspice decks of the macro benches, `stimulus.py` and the stimulus it writes in `benches/stim/`, and block decks in `benches/blocks/` |
-| bocrin/ | Python: sizing tables, N-curve, access-time, BRL-margin and read-data extraction |
+| bocrin/ | Python: sizing tables, the hold bench driver, and the N-curve, access-time, BRL-margin, read-data, wake and leakage figures of the benches |
 | tests/ | pytest tests and their self-written cases |
 | signoff/ | The sign-off configuration, the project's copy of the locked limits, and the pending list |
 | doc/ | Design review table, failure notes and plots |
