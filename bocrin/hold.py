@@ -3,11 +3,11 @@
 In sleep VGND is a node of tens of megohms, so the crowbar current of a swept cell would lift it
 and read the margin high. The array deck (benches/hold_array.sp) holds VGND by a source and sweeps
 it, with every cell of the array in its checkerboard state: coarsely up from VSS, then finely
-across the crossing at two values of gmin. The settled level of the corner and sample is where
+across the crossing at three values of gmin. The settled level of the corner and sample is where
 the current that the array pushes into VGND against the source, taken to zero gmin, falls
-through zero. The cell deck (benches/hold_cell.sp) then sweeps Q and QB
-of one cell alone with its VGND pin held at that level, a DC sweep of eight devices in place of a
-sweep of the whole array.
+through zero. The cell deck (benches/hold_cell.sp) then sweeps Q and QB of one cell alone with
+its VGND pin held at that level, a DC sweep of eight devices in place of a sweep of the whole
+array.
 
 Runs as a sign-off command bench: it reads SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, seed)
 and SIGNOFF_NETLIST (the bitcell), runs ngspice on both decks in SIGNOFF_DIR, and prints the
@@ -26,8 +26,8 @@ import numpy as np
 
 from bocrin import ncurve, wrdata
 
-# the array deck's sweeps: coarse over the whole range, then fine across the coarse crossing at two
-# values of gmin
+# the array deck's sweeps: coarse over the whole range, then fine across the coarse crossing at
+# three values of gmin
 COARSE = "hold_array_coarse.txt"
 GMIN = (1e-15, 1e-14, 1e-13)
 FINE = tuple(f"hold_array_fine_{gmin:.0e}.txt" for gmin in GMIN)
