@@ -64,10 +64,10 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - hold_ncurve prints the held figures; the extraction picks the lower of the Q and QB sweeps
        (pytest cases in both orders).
      - Exists for the held curve, which runs in CI at every corner and sample as a DC sweep of the
-       swept cell alone with its VGND pin held at the array's settled level (4 samples at ss_cold
-       on 2026-12-25 gave 494.7 to 551.1 mV). In the earlier runs with both curves the held one
-       set SVNM in every sample. The free curve on the whole array is not built yet as its own
-       row (pending).
+       swept cell alone with its VGND pin held at the array's settled level. In the CI run of
+       2026-12-25 119 of 120 samples gave a figure, the lowest 462.2 mV at ss_cold, and one at
+       ss_cold gave none (pending). In the earlier runs with both curves the held one set SVNM in
+       every sample. The free curve on the whole array is not built yet as its own row (pending).
    * - R6
      - medium
      - A SLEEP that changes inside the clock's high phase lets a write captured while SLEEP was high
@@ -119,7 +119,8 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        third sweep at 1e-13 shows the curvature in gmin leaves (at most 5 mV).
      - Exists. VGND moved 0.18 mV at tt and 0.003 mV at ff_hot in the wake bench and 0.002 mV at
        ff_hot in the leakage bench. In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
-       in 4 samples, where gmin 1e-15 alone would have put VGND 7 to 32 mV low. Below 1e-15 the
+       in 4 samples of a single-corner run, where gmin 1e-15 alone would have put VGND 7 to 32 mV
+       low. Below 1e-15 the
        whole-array sweeps do not converge reliably (see the failure notes).
    * - R12
      - medium
@@ -213,6 +214,7 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        that DC sweeps of the array give in the same run, the free curve runs on the whole array
        without mismatch as its own row, and the CPU time of a run is printed.
      - CI wall time, hold_ncurve in the configuration.
-     - Exists for the held curve, which is back in the configuration. A run took 85 to 101 s of
-       ngspice CPU time at ss_cold and 155 to 170 s at tt on 2026-12-25. The free curve is not
-       built yet (pending).
+     - Exists for the held curve, which is back in the configuration. In the CI run of 2026-12-25 a
+       run took 77 to 151 s of ngspice CPU time, the 120 runs about 40 minutes, and the whole run
+       77 min 39 s, within the 120 minutes but not the 45 aimed at. The free curve is not built
+       yet (pending).

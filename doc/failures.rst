@@ -266,6 +266,21 @@ A point of a sweep at which a cell is off its state is dropped and counted, and 
 lie between points at most three steps apart, so that one stray point of gmin stepping cannot
 set or hide the level.
 
+Settled level past the fine window at ss_cold
+---------------------------------------------
+
+Seen in the full CI run of 2026-12-25: hold_ncurve at ss_cold, mismatch sample 22, gave no
+figure, because the array's current taken to zero gmin was still 0.19 pA at 0.48 V, the top of
+its fine window, while the current at gmin 1e-15 had crossed zero at 0.43 V.
+
+Cause: in that sample the clamp is weak, so near the settled level the array's net current is
+smaller than the current that gmin 1e-15 draws, and gmin pulls the crossing down by much more
+than the 32 mV seen in the four earlier samples. The fine window is placed from the coarse sweep
+at 1e-15 and reaches 80 mV above it.
+
+Fix: not made yet. The next version takes the coarse sweep at 1e-15 and 1e-14 to zero gmin before
+it places the fine window, and runs the coarse sweep to 0.72 V.
+
 Write N-curve with five crossings at ss_cold
 --------------------------------------------
 

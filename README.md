@@ -32,34 +32,33 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`, commit
-99b613e, 47 minutes), every row at every corner of its rows and 24 mismatch samples where the row
-asks for them. That run ended in SIGNOFF FAIL for one reason only: one write N-curve sample at
-ss_cold had five zero crossings, which the extraction then rejected. The extraction was changed
-afterwards, and its write_trip figures come from running it again over the 120 run folders of that
-CI run. The hold N-curve, supply-current and leakage figures and the wake figures at ss_cold come
-from single-corner runs of 2026-12-25 made after that CI run (`signoff sim signoff/bocrin.toml BENCH --corner C --samples N`,
-N as the row says), because those benches changed since. Every block is a first-cut schematic with estimated wire loads, so no figure here is after
-extraction.
+The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run` with `CI=true`
+and an empty HOME, commit 7b626b5, 77 min 39 s), every row at every corner of its rows and 24
+mismatch samples where the row asks for them. That run ended in SIGNOFF FAIL for one reason only:
+one hold N-curve sample at ss_cold gave no figure (see the failure notes), which is now on the
+pending list. The hold_svnm figures are mean minus 3 sigma over the samples of each corner,
+taken from the run folders of that run, because the row itself has no value while one sample is
+missing. Every block is a first-cut schematic with estimated wire loads, so no figure here is
+after extraction.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
 |---|---|---|---|---|
 | function_typical | at least 512 bits | 512 bits | tt | |
 | function | at least 128 bits | 128 bits | all five | |
-| access | at most 5 ns | 2.43 ns | ss_cold | tt 1.60, ff_hot 1.27, fs_hot 2.10, sf_hot 1.85 |
-| bounce_margin | at least 150 mV | 289.5 mV | fs_hot | tt 578, ss_cold 639, ff_hot 398, sf_hot 428 |
+| access | at most 5 ns | 2.43 ns | ss_cold | tt 1.60, ff_hot 1.27, fs_hot 2.11, sf_hot 1.85 |
+| bounce_margin | at least 150 mV | 423.2 mV | fs_hot | tt 698.5, ss_cold 667.2, ff_hot 577.9, sf_hot 559.4 |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 490 mV | sf_hot | tt 659, ss_cold 611, ff_hot 652, fs_hot 721 |
-| hold_svnm | at least 80 mV, mean minus 3 sigma | 455.9 mV (4 samples) | ss_cold | tt 607.6, ff_hot 693.4, fs_hot 711.7, sf_hot 523.7 (2 samples each) |
-| hold_sinm (stretch) | at least 20 uA | 146.4 uA | tt | |
-| wake_time | at most 10 ns | 0.16 ns | ss_cold | tt 0.09, ff_hot 0.05, fs_hot 0, sf_hot 0.07 |
+| hold_svnm | at least 80 mV, mean minus 3 sigma | 462.9 mV over 23 of 24 samples, one without a figure (pending) | ss_cold | tt 554.1, ff_hot 627.5, fs_hot 653.6, sf_hot 471.1 |
+| hold_sinm (stretch) | at least 20 uA | 146.5 uA | tt | |
+| wake_time | at most 10 ns | 0.15 ns | ss_cold | tt 0.09, ff_hot 0.05, fs_hot 0, sf_hot 0.07 |
 | wake_read | at least 32 bits | 16 bits, missed (bench fault) | ss_cold | 32 at the other four |
 | retention | at least 512 bits | 256 bits, missed (bench fault) | ss_cold | 512 at the other four |
 | sleep_leakage | at most 35 % | 22.4 % | ff_hot | |
 | sleep_current (stretch) | at most 2 uA | 26.4 uA, missed | ff_hot | |
 | supply_current | at most 100 uA | 106.8 uA, missed | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
-| sleep_entry_vgnd (own row) | at most 80 mV | 53.4 mV | ff_hot | fs_hot 32.2 |
+| sleep_entry_vgnd (own row) | at most 80 mV | 53.7 mV | ff_hot | fs_hot 32.1 |
 
 A wake time of zero means that VGND was already within 50 mV of ground when the footer turned
 on, because junction leakage holds it there in sleep at fs_hot.
@@ -67,13 +66,14 @@ on, because junction leakage holds it there in sleep at fs_hot.
 The hold N-curve is the held curve: a DC sweep of the swept cell alone with its VGND pin held at
 the level where the whole array settles in sleep for the same corner and sample. That level comes
 from DC sweeps of the array with VGND held, taken to zero gmin (410.6 mV at ss_cold and 284.6 mV
-at tt in the runs without mismatch). The mismatch of the minimum-size clamp spreads it from 376
-to 451 mV over four samples at ss_cold. A run takes 80 to 170 s of ngspice CPU time.
+at tt without mismatch). The mismatch of the minimum-size clamp spreads it widely: from 244 to
+425 mV over the 24 samples at tt and from 366 to 470 mV over 23 at ss_cold in the CI run. A run
+takes 77 to 151 s of ngspice CPU time there, and the 120 runs took about 40 of the 78 minutes.
 
 The supply current is the macro's alone: the Q-load flip-flops have their own supply. By block,
-a cycle at tt takes 1.43 pJ in the control, 1.42 pJ in the 16 columns (array, bitlines, BRL and
-sense), 0.81 pJ in the data latches and output registers with their Q loads, 0.20 pJ in the
-decoder and nothing measurable in the footer.
+the power bench at tt puts 1.43 pJ a cycle into the control, 1.42 pJ into the 16 columns (array,
+bitlines, BRL and sense), 0.81 pJ into the data latches and output registers with their Q loads,
+0.20 pJ into the decoder and nothing measurable into the footer.
 
 The sleep array leakage is taken as the current that the array sends into VGND, from the awake
 footer current less the fall in column supply current between the awake and the sleep state. At
