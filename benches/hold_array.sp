@@ -17,8 +17,9 @@
 * mismatched cells fell into gmin stepping and left every cell metastable, and in two of four
 * mismatch samples at ss_cold a fine sweep of the whole array at 1e-16 stayed on that branch. At a
 * held VGND the current is linear in gmin, so the sweeps run at 1e-15 and above and bocrin.hold
-* takes them to zero gmin. gmin 1e-15 pulled the level down by 7 to 32 mV in four mismatch samples
-* at ss_cold, so the fine sweeps run up by 80 mV from the last coarse point above zero.
+* takes them to zero gmin. gmin 1e-15 can pull the level down by much more than the sweep step
+* where a sample's clamp is weak, so the coarse sweeps too are taken to zero gmin before the fine
+* sweeps are placed.
 .option gmin=1e-15 klu
 
 * supplies through 2 ohm
@@ -109,38 +110,48 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
 end
 save v(xswept.q) v(xswept.qb)
 
-* pass 0: coarse sweep up to 0.6 V in 40 mV steps, for the settled level lies between 0.01 and
-* 0.45 V at every corner; passes 1 to 3: 10 mV steps over 80 mV from the last coarse point above
-* zero, at gmin 1e-15, 1e-14 and 1e-13
+* passes 0 and 1: coarse sweeps up to 0.72 V in 40 mV steps at gmin 1e-15 and 1e-14, for the
+* settled level lies between 0.01 and about 0.55 V at every corner and sample; passes 2 to 4:
+* 10 mV steps over the 50 mV from the last coarse point at which the current taken to zero gmin
+* is above zero, at gmin 1e-15, 1e-14 and 1e-13
 let coarse_step = 0.04
-foreach pass 0 1 2 3
+foreach pass 0 1 2 3 4
   if $pass = 0
-    set name = coarse
+    set name = coarse_1e-15
     option gmin=1e-15
-    dc vhold 0 0.6 0.04
-  else
-    if $pass = 1
-      let count = mean(i(vhold) gt 0) * length(i(vhold))
+    dc vhold 0 0.72 0.04
+    let coarse_low = i(vhold)
+    set low_plot = $curplot
+  end
+  if $pass = 1
+    set name = coarse_1e-14
+    option gmin=1e-14
+    dc vhold 0 0.72 0.04
+  end
+  if $pass > 1
+    if $pass = 2
+      let no_gmin = {$low_plot}.coarse_low - (i(vhold) - {$low_plot}.coarse_low) / 9
+      let count = mean(no_gmin gt 0) * length(no_gmin)
       if count < 1
         echo "error: the array's current is not positive at VSS"
         quit 1
       end
-      if count > length(i(vhold)) - 0.5
-        echo "error: the array's current does not fall through zero below 0.6 V"
+      if count > length(no_gmin) - 0.5
+        echo "error: the array's current does not fall through zero below 0.72 V"
         quit 1
       end
       let lo = coarse_step * (count - 1)
-      let hi = lo + 0.08
+      let hi = lo + 0.05
       set lo = "$&lo"
       set hi = "$&hi"
       set name = fine_1e-15
       option gmin=1e-15
     end
-    if $pass = 2
+    if $pass = 3
       set name = fine_1e-14
       option gmin=1e-14
     end
-    if $pass = 3
+    if $pass = 4
       set name = fine_1e-13
       option gmin=1e-13
     end

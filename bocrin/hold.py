@@ -26,10 +26,10 @@ import numpy as np
 
 from bocrin import ncurve, wrdata
 
-# the array deck's sweeps: coarse over the whole range, then fine across the coarse crossing at
-# three values of gmin
-COARSE = "hold_array_coarse.txt"
+# the array deck's sweeps: coarse over the whole range at the two lower values of gmin, then fine
+# across the crossing of the coarse current taken to zero gmin at all three
 GMIN = (1e-15, 1e-14, 1e-13)
+COARSE = tuple(f"hold_array_coarse_{gmin:.0e}.txt" for gmin in GMIN[:2])
 FINE = tuple(f"hold_array_fine_{gmin:.0e}.txt" for gmin in GMIN)
 
 # the settled level taken to zero gmin from the two lower values (linear) and from all three
@@ -115,6 +115,16 @@ def zero_gmin(currents, gmins):
     return total
 
 
+def same_points(sweeps, names):
+    """The VGND points of sweeps that must share them."""
+    level = sweeps[names[0]][0][0]
+    for name in names[1:]:
+        other = sweeps[name][0][0]
+        if len(other) != len(level) or np.any(np.abs(other - level) > 1e-9):
+            raise HoldError(f"{names[0]} and {name} are not on the same points")
+    return level
+
+
 def array_figures(folder, vdd):
     """Settled level, its gmin check, the weakest cell and the dropped points of the sweeps.
 
@@ -125,31 +135,34 @@ def array_figures(folder, vdd):
     in the linear figure.
     """
     folder = Path(folder)
-    sweeps = {name: wrdata.read_pairs(folder / name, count=2) for name in (COARSE, *FINE)}
+    sweeps = {name: wrdata.read_pairs(folder / name, count=2) for name in (*COARSE, *FINE)}
     dropped = 0
     kept_points = {}
     for name, ((level, current), (_, split)) in sweeps.items():
         good = split >= MIN_SPLIT
         dropped += int((~good).sum())
         kept_points[name] = good
-    (level, current), (_, split) = sweeps[COARSE]
-    good = kept_points[COARSE]
-    coarse = settled_level(level[good], current[good], COARSE, np.flatnonzero(good))
-    weakest = min(split[good][level[good] <= coarse].min(),
-                  float(np.interp(coarse, level[good], split[good])))
 
-    fine = sweeps[FINE[0]][0][0]
-    for name in FINE[1:]:
-        other = sweeps[name][0][0]
-        if len(other) != len(fine) or np.any(np.abs(other - fine) > 1e-9):
-            raise HoldError(f"{FINE[0]} and {name} are not on the same points")
+    level = same_points(sweeps, COARSE)
+    good = kept_points[COARSE[0]] & kept_points[COARSE[1]]
+    no_gmin = zero_gmin([sweeps[name][0][1] for name in COARSE], GMIN[:2])
+    coarse = settled_level(level[good], no_gmin[good], "the coarse sweeps taken to zero gmin",
+                           np.flatnonzero(good))
+    (_, working), _ = sweeps[COARSE[0]]
+    at_working = settled_level(level[good], working[good], COARSE[0], np.flatnonzero(good))
+    weakest = float("inf")
+    for name in COARSE:
+        split = sweeps[name][1][1]
+        weakest = min(weakest, split[good][level[good] <= coarse].min(),
+                      float(np.interp(coarse, level[good], split[good])))
+
+    fine = same_points(sweeps, FINE)
     if not fine[0] <= coarse <= fine[-1]:
         raise HoldError(f"{FINE[0]}: the sweep from {fine[0]:.3f} to {fine[-1]:.3f} V does not "
                         f"span the coarse level {coarse:.3f} V")
     both = np.logical_and.reduce([kept_points[name] for name in FINE])
     currents = [sweeps[name][0][1] for name in FINE]
     kept = np.flatnonzero(both)
-    at_working = settled_level(fine[both], currents[0][both], FINE[0], kept)
     level = settled_level(fine[both], zero_gmin(currents[:2], GMIN[:2])[both],
                           f"{FINE[0]} and {FINE[1]} taken to zero gmin", kept)
     check = settled_level(fine[both], zero_gmin(currents, GMIN)[both],

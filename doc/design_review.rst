@@ -65,8 +65,9 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        (pytest cases in both orders).
      - Exists for the held curve, which runs in CI at every corner and sample as a DC sweep of the
        swept cell alone with its VGND pin held at the array's settled level. In the CI run of
-       2026-12-25 119 of 120 samples gave a figure, the lowest 462.2 mV at ss_cold, and one at
-       ss_cold gave none (pending). In the earlier runs with both curves the held one set SVNM in
+       2026-12-25 119 of 120 samples gave a figure and one at ss_cold gave none. After the fix of
+       the fine window every sample of every corner gave one (single-corner runs with 24
+       samples, 2026-12-26). In the earlier runs with both curves the held one set SVNM in
        every sample. The free curve on the whole array is not built yet as its own row (pending).
    * - R6
      - medium

@@ -274,12 +274,14 @@ figure, because the array's current taken to zero gmin was still 0.19 pA at 0.48
 its fine window, while the current at gmin 1e-15 had crossed zero at 0.43 V.
 
 Cause: in that sample the clamp is weak, so near the settled level the array's net current is
-smaller than the current that gmin 1e-15 draws, and gmin pulls the crossing down by much more
-than the 32 mV seen in the four earlier samples. The fine window is placed from the coarse sweep
-at 1e-15 and reaches 80 mV above it.
+smaller than the current that gmin 1e-15 draws, and gmin pulled the crossing down by 118 mV
+rather than the 32 mV or less of the four earlier samples. The fine window was placed from the
+coarse sweep at 1e-15 and reached 80 mV above it.
 
-Fix: not made yet. The next version takes the coarse sweep at 1e-15 and 1e-14 to zero gmin before
-it places the fine window, and runs the coarse sweep to 0.72 V.
+Fix: the coarse sweep runs at 1e-15 and at 1e-14 up to 0.72 V, the two are taken to zero gmin,
+and the 50 mV fine window is placed from that crossing. Sample 22 now settles at 548.9 mV. A
+first version of the fix also took the level at 1e-15 itself from the fine sweeps, which no longer
+span it, and failed ten of the 24 samples until that figure came from the coarse sweep.
 
 Write N-curve with five crossings at ss_cold
 --------------------------------------------

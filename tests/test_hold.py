@@ -35,10 +35,14 @@ sys.exit({status})
 GMIN = ("1e-15", "1e-14", "1e-13")
 
 
-def fake_environment(tmp_path, monkeypatch, coarse="good_coarse.txt", fine=None,
+def fake_environment(tmp_path, monkeypatch, coarse=None, fine=None,
                      log="No. of Data Rows : 7", status=0):
-    """fine maps a gmin to a case file, good_fine_GMIN.txt where not given."""
-    files = [(coarse, "hold_array_coarse.txt")]
+    """coarse and fine map a gmin to a case file, good_coarse_GMIN.txt and good_fine_GMIN.txt
+    where not given."""
+    files = []
+    for gmin in GMIN[:2]:
+        files.append(((coarse or {}).get(gmin, f"good_coarse_{gmin}.txt"),
+                      f"hold_array_coarse_{gmin}.txt"))
     for gmin in GMIN:
         files.append(((fine or {}).get(gmin, f"good_fine_{gmin}.txt"),
                       f"hold_array_fine_{gmin}.txt"))
@@ -84,9 +88,10 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     # the lower of the Q and QB held curves of tests/cases/hold, as in test_ncurve
     assert figures["svnm_mv"] == pytest.approx(724.0, abs=1.0)
     assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
-    # the fine sweeps taken to zero gmin, which the case's linear gmin current gives exactly
+    # the fine sweeps taken to zero gmin, which the linear gmin current of the cases gives exactly;
+    # the level at gmin 1e-15 comes from the coarse sweep, linear between its 40 mV points
     assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.3)
-    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=0.3)
+    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=3)
     assert figures["vgnd_gmin_check_mv"] == pytest.approx(0.0, abs=0.1)
     assert figures["cell_voltage_v"] == pytest.approx(1.22, abs=1e-3)
     assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.4, abs=1e-3)
@@ -102,14 +107,14 @@ OUTSIDE = {gmin: f"outside_fine_{gmin}.txt" for gmin in GMIN}
 
 
 @pytest.mark.parametrize("coarse, fine, says", [
-    ("good_coarse.txt", {"1e-13": "bent_fine_1e-13.txt"}, "differs by"),
-    ("good_coarse.txt", OUTSIDE, "does not cross zero"),
-    ("beyond_coarse.txt", {}, "does not cross zero"),
-    ("twice_coarse.txt", {}, "one downward zero"),
-    ("dropped_at_crossing_coarse.txt", {}, "points dropped"),
-    ("good_coarse.txt", {"1e-15": "dropped_at_crossing_fine_1e-15.txt"}, "in its state"),
-    ("good_coarse.txt", {"1e-14": ""}, "no such file"),
-    ("", {}, "no such file"),
+    ({}, {"1e-13": "bent_fine_1e-13.txt"}, "differs by"),
+    ({}, OUTSIDE, "does not cross zero"),
+    ({gmin: f"beyond_coarse_{gmin}.txt" for gmin in GMIN[:2]}, {}, "does not cross zero"),
+    ({gmin: f"twice_coarse_{gmin}.txt" for gmin in GMIN[:2]}, {}, "one downward zero"),
+    ({"1e-15": "dropped_at_crossing_coarse_1e-15.txt"}, {}, "points dropped"),
+    ({}, {"1e-15": "dropped_at_crossing_fine_1e-15.txt"}, "in its state"),
+    ({}, {"1e-14": ""}, "no such file"),
+    ({"1e-14": ""}, {}, "no such file"),
 ])
 def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, says):
     fake_environment(tmp_path, monkeypatch, coarse=coarse, fine=fine)
@@ -122,8 +127,9 @@ def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, says
 def test_fine_sweep_off_the_bracket_fails(tmp_path):
     # a fine sweep that does not span the coarse crossing: the coarse file's own crossing at
     # 0.3913 V lies outside a fine sweep built from 0.40 V upwards
-    (tmp_path / "hold_array_coarse.txt").write_text(
-        (CASES / "hold_bench" / "good_coarse.txt").read_text())
+    for gmin in GMIN[:2]:
+        (tmp_path / f"hold_array_coarse_{gmin}.txt").write_text(
+            (CASES / "hold_bench" / f"good_coarse_{gmin}.txt").read_text())
     lines = []
     for k in range(6):
         v = 0.36 + 0.004 * k
@@ -135,7 +141,7 @@ def test_fine_sweep_off_the_bracket_fails(tmp_path):
 
 
 def test_point_off_its_state_is_dropped(tmp_path, monkeypatch, capsys):
-    fake_environment(tmp_path, monkeypatch, coarse="flipped_coarse.txt")
+    fake_environment(tmp_path, monkeypatch, coarse={"1e-15": "flipped_coarse_1e-15.txt"})
     assert hold.main([]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["dropped_points"] == 1
@@ -144,9 +150,11 @@ def test_point_off_its_state_is_dropped(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_sweep_fails(tmp_path):
-    text = (CASES / "hold_bench" / "good_coarse.txt").read_text().splitlines()
+    text = (CASES / "hold_bench" / "good_coarse_1e-15.txt").read_text().splitlines()
     text[7] = text[7].replace("e-", "x-", 1)
-    (tmp_path / "hold_array_coarse.txt").write_text("\n".join(text) + "\n")
+    (tmp_path / "hold_array_coarse_1e-15.txt").write_text("\n".join(text) + "\n")
+    (tmp_path / "hold_array_coarse_1e-14.txt").write_text(
+        (CASES / "hold_bench" / "good_coarse_1e-14.txt").read_text())
     for gmin in GMIN:
         (tmp_path / f"hold_array_fine_{gmin}.txt").write_text(
             (CASES / "hold_bench" / f"good_fine_{gmin}.txt").read_text())

@@ -35,10 +35,10 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
 The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run` with `CI=true`
 and an empty HOME, commit 7b626b5, 77 min 39 s), every row at every corner of its rows and 24
 mismatch samples where the row asks for them. That run ended in SIGNOFF FAIL for one reason only:
-one hold N-curve sample at ss_cold gave no figure (see the failure notes), which is now on the
-pending list. The hold_svnm figures are mean minus 3 sigma over the samples of each corner,
-taken from the run folders of that run, because the row itself has no value while one sample is
-missing. Every block is a first-cut schematic with estimated wire loads, so no figure here is
+one hold N-curve sample at ss_cold gave no figure (see the failure notes). The bench was mended
+afterwards, and the hold_svnm figures come from runs of the mended bench with 24 samples at each
+corner (`signoff sim signoff/bocrin.toml hold_ncurve --corner C --samples 24`, 2026-12-26),
+which gave a figure for every sample. Every block is a first-cut schematic with estimated wire loads, so no figure here is
 after extraction.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
@@ -49,7 +49,7 @@ after extraction.
 | bounce_margin | at least 150 mV | 423.2 mV | fs_hot | tt 698.5, ss_cold 667.2, ff_hot 577.9, sf_hot 559.4 |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 490 mV | sf_hot | tt 659, ss_cold 611, ff_hot 652, fs_hot 721 |
-| hold_svnm | at least 80 mV, mean minus 3 sigma | 462.9 mV over 23 of 24 samples, one without a figure (pending) | ss_cold | tt 554.1, ff_hot 627.5, fs_hot 653.6, sf_hot 471.1 |
+| hold_svnm | at least 80 mV, mean minus 3 sigma | 460.2 mV | ss_cold | tt 554.1, ff_hot 627.5, fs_hot 653.6, sf_hot 471.1 |
 | hold_sinm (stretch) | at least 20 uA | 146.5 uA | tt | |
 | wake_time | at most 10 ns | 0.15 ns | ss_cold | tt 0.09, ff_hot 0.05, fs_hot 0, sf_hot 0.07 |
 | wake_read | at least 32 bits | 16 bits, missed (bench fault) | ss_cold | 32 at the other four |
