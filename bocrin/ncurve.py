@@ -201,8 +201,6 @@ def main(argv=None):
     parser.add_argument("mode", choices=("hold", "write"))
     parser.add_argument("folder", nargs="?", metavar="DIR",
                         help="folder of the bench files (default $SIGNOFF_DIR)")
-    parser.add_argument("--mode", dest="modes", action="append", choices=HOLD_MODES,
-                        help="hold sweeps to read, free or held (default both)")
     args = parser.parse_args(argv)
 
     if args.folder:
@@ -214,10 +212,7 @@ def main(argv=None):
         return 2
     notes = []
     try:
-        if args.mode == "hold":
-            figures = hold_figures(folder, notes, tuple(args.modes or HOLD_MODES))
-        else:
-            figures = write_figures(folder)
+        figures = hold_figures(folder, notes) if args.mode == "hold" else write_figures(folder)
     except (NcurveError, wrdata.WrdataError) as error:
         print(f"ncurve: {error}", file=sys.stderr)
         return 1
