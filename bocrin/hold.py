@@ -218,6 +218,23 @@ def run_deck(folder, name, text):
     return text
 
 
+def command_environment():
+    """Run folder, kit header, netlist and supply of a sign-off command bench run, with the run
+    folder's .spiceinit written so that ngspice finds the project's files."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=Path.cwd()))
+    return folder, header, netlist, vdd
+
+
+def print_cpu_time():
+    """CPU time of the ngspice runs, for the record of what the bench costs in CI."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bocrin.hold", description=__doc__.split("\n")[0])
     parser.add_argument("--array", default="benches/hold_array.sp", help="array deck")
@@ -225,15 +242,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = command_environment()
     except (KeyError, ValueError) as error:
         print(f"hold: sign-off environment incomplete: {error}", file=sys.stderr)
         return 2
-    root = Path.cwd()
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=root))
 
     try:
         params = {"vdd": vdd}
@@ -253,9 +265,7 @@ def main(argv=None):
     for name, value in {**array, **curves}.items():
         if name != "vgnd_settled_v":
             print(f"{name} = {value:.3f}")
-    # CPU time of both ngspice runs, for the record of what the bench costs in CI
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print_cpu_time()
     return 0
 
 

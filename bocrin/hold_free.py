@@ -11,9 +11,7 @@ and SIGNOFF_VDD set.
 """
 
 import argparse
-import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -203,14 +201,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, vdd = hold.command_environment()
     except (KeyError, ValueError) as error:
         print(f"hold_free: sign-off environment incomplete: {error}", file=sys.stderr)
         return 2
-    (folder / ".spiceinit").write_text(hold.SPICEINIT.format(root=Path.cwd()))
 
     try:
         group = grouped_cell(Path(netlist).read_text())
@@ -225,8 +219,7 @@ def main(argv=None):
         print(f"hold_free: note: {note}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    hold.print_cpu_time()
     return 0
 
 
