@@ -7,7 +7,7 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} p
 
 * Every pull-up that is off in sleep is pfet_01v8_hvt. With SLEEP latched and CLK low these
 * gates hold a low output with the full supply across the pull-up, where a pfet_01v8 leaks
-* about 170 nA/um at ff_hot and the hvt device under 1 nA/um. With pfet_01v8 pull-ups the block
+* about 170 nA/um at ff_hot and the hvt device 1 nA/um or less. With pfet_01v8 pull-ups the block
 * drew 8.1 uA in sleep (tables: off current pfet_01v8_hvt L=0.15 ff_hot; block deck
 * sleep_current). The hvt device keeps about 66% of the drive at ss_cold, so the pull-ups on the
 * read path are sized for it and the others, which have time to spare, are not
@@ -69,7 +69,7 @@ XCP vdd y vdd vdd sky130_fd_pr__pfet_01v8 w={wcap} l=1 ad={wcap*0.29} as={wcap*0
 * clock buffer, 250 ohm source at the pin (tables: FO4 tt)
 * XCK1 is hvt as well, so that a clock parked high in sleep leaves no pfet_01v8 off on ck_n.
 * XCK2 keeps its width on hvt because ck swings in every cycle. Note that the hvt model's ff
-* section gives widths from 4 to 5.5 um about 40% less drive than the widths either side
+* section gives widths from 4 to 5.5 um up to a third less drive than the widths either side
 * (single-device operating points, ff, 1.98 V, 125 C), which slows ck only at the fast corner.
 XCK1 CLK ck_n VDD VSS bocrin_control_inv_hvt wn=0.84 wp=1.68
 XCK2 ck_n ck VDD VSS bocrin_control_inv_hvt wn=2.52 wp=5.04
