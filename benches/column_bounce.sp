@@ -62,43 +62,162 @@ XIO LAT LAT_N STROBE STROBE_N D SO DATA DATA_N Q VDD VSS bocrin_column_io
 CQ Q VSS 10f
 XLOAD VSS Q VSS VSS VDD VDD load_q sky130_fd_sc_hd__dfxtp_1
 
-* the other 15 columns on the control outputs, word line 15 and VGND
-* Gate loads and wires of the control block deck less one column. RPRE_N and WRL15 carry only
-* the wire here, because the stacks below hold the precharge and read-stack gates themselves.
-CLAT LAT VSS 29f
-CLATN LAT_N VSS 29f
-CPRE PRE_N VSS 33f
-CRPRE RPRE_N VSS 10.2f
-CWEN WEN VSS 61f
-CSTROBE STROBE VSS 47f
-CSTROBEN STROBE_N VSS 47f
-CWL15 WL15 VSS 28f
-CWRL15 WRL15 VSS 10.2f
-CVGND VGND VSS 264f
+* the other 15 columns
+* One schematic column with its data latch, output register and Q load stands for the other 15.
+* Each of its ports hangs on its net through a 0 V source, and a current source beside it draws 14
+* times that current from the net, so the net carries 15 columns' gates, junctions and currents,
+* the supplies included. This is what m=15 on the instance would do, which this ngspice applies
+* one level down only. The column carries the wiring that the extraction of the drawn column
+* measures on its nets, as the macro's top level does for its schematic columns
+* (cells/make_sram256.py). Its D is tied high, so that row 15 holds 1 from the first write on and
+* the footer carries 16 read stacks in every read. The 15 columns share one mismatch draw.
+.subckt column_bounce_other WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WRL0 WRL1 WRL2 WRL3 WRL4 WRL5 WRL6 WRL7 WRL8 WRL9 WRL10 WRL11 WRL12 WRL13 WRL14 WRL15
++ PRE_N RPRE_N WEN LAT LAT_N STROBE STROBE_N VDD VGND VSS
+XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WRL0 WRL1 WRL2 WRL3 WRL4 WRL5 WRL6 WRL7 WRL8 WRL9 WRL10 WRL11 WRL12 WRL13 WRL14 WRL15
++ PRE_N RPRE_N WEN DATA DATA_N SO BL BLB BRL VDD VGND VSS bocrin_column
+XIO LAT LAT_N STROBE STROBE_N VDD SO DATA DATA_N Q VDD VSS bocrin_column_io
+CQ Q VSS 10f
+XLOAD VSS Q VSS VSS VDD VDD load_q sky130_fd_sc_hd__dfxtp_1
+* wiring of one column, total capacitance of each net in the extracted drawn column
+CBL BL VSS 5.7f
+CBLB BLB VSS 5.5f
+CBRL BRL VSS 6.8f
+CSO SO VSS 1.9f
+CDATA DATA VSS 0.7f
+CDATAN DATA_N VSS 0.7f
+CPRE PRE_N VSS 1.8f
+CRPRE RPRE_N VSS 1.8f
+CWEN WEN VSS 1.4f
+CVGND VGND VSS 13.2f
+CWL0 WL0 VSS 2.3f
+CWL1 WL1 VSS 2.3f
+CWL2 WL2 VSS 2.3f
+CWL3 WL3 VSS 2.3f
+CWL4 WL4 VSS 2.3f
+CWL5 WL5 VSS 2.3f
+CWL6 WL6 VSS 2.3f
+CWL7 WL7 VSS 2.3f
+CWL8 WL8 VSS 2.3f
+CWL9 WL9 VSS 2.3f
+CWL10 WL10 VSS 2.3f
+CWL11 WL11 VSS 2.3f
+CWL12 WL12 VSS 2.3f
+CWL13 WL13 VSS 2.3f
+CWL14 WL14 VSS 2.3f
+CWL15 WL15 VSS 2.3f
+CWRL0 WRL0 VSS 1.9f
+CWRL1 WRL1 VSS 1.9f
+CWRL2 WRL2 VSS 1.9f
+CWRL3 WRL3 VSS 1.9f
+CWRL4 WRL4 VSS 1.9f
+CWRL5 WRL5 VSS 1.9f
+CWRL6 WRL6 VSS 1.9f
+CWRL7 WRL7 VSS 1.9f
+CWRL8 WRL8 VSS 1.9f
+CWRL9 WRL9 VSS 1.9f
+CWRL10 WRL10 VSS 1.9f
+CWRL11 WRL11 VSS 1.9f
+CWRL12 WRL12 VSS 1.9f
+CWRL13 WRL13 VSS 1.9f
+CWRL14 WRL14 VSS 1.9f
+CWRL15 WRL15 VSS 1.9f
+.ends column_bounce_other
+XOTHER wl0_o wl1_o wl2_o wl3_o wl4_o wl5_o wl6_o wl7_o wl8_o wl9_o wl10_o wl11_o wl12_o wl13_o wl14_o wl15_o
++ wrl0_o wrl1_o wrl2_o wrl3_o wrl4_o wrl5_o wrl6_o wrl7_o wrl8_o wrl9_o wrl10_o wrl11_o wrl12_o wrl13_o wrl14_o wrl15_o
++ pre_n_o rpre_n_o wen_o lat_o lat_n_o strobe_o strobe_n_o vdd_o vgnd_o vss_o column_bounce_other
+VO_WL0 WL0 wl0_o 0
+FO_WL0 WL0 0 VO_WL0 14
+VO_WL1 WL1 wl1_o 0
+FO_WL1 WL1 0 VO_WL1 14
+VO_WL2 WL2 wl2_o 0
+FO_WL2 WL2 0 VO_WL2 14
+VO_WL3 WL3 wl3_o 0
+FO_WL3 WL3 0 VO_WL3 14
+VO_WL4 WL4 wl4_o 0
+FO_WL4 WL4 0 VO_WL4 14
+VO_WL5 WL5 wl5_o 0
+FO_WL5 WL5 0 VO_WL5 14
+VO_WL6 WL6 wl6_o 0
+FO_WL6 WL6 0 VO_WL6 14
+VO_WL7 WL7 wl7_o 0
+FO_WL7 WL7 0 VO_WL7 14
+VO_WL8 WL8 wl8_o 0
+FO_WL8 WL8 0 VO_WL8 14
+VO_WL9 WL9 wl9_o 0
+FO_WL9 WL9 0 VO_WL9 14
+VO_WL10 WL10 wl10_o 0
+FO_WL10 WL10 0 VO_WL10 14
+VO_WL11 WL11 wl11_o 0
+FO_WL11 WL11 0 VO_WL11 14
+VO_WL12 WL12 wl12_o 0
+FO_WL12 WL12 0 VO_WL12 14
+VO_WL13 WL13 wl13_o 0
+FO_WL13 WL13 0 VO_WL13 14
+VO_WL14 WL14 wl14_o 0
+FO_WL14 WL14 0 VO_WL14 14
+VO_WL15 WL15 wl15_o 0
+FO_WL15 WL15 0 VO_WL15 14
+VO_WRL0 WRL0 wrl0_o 0
+FO_WRL0 WRL0 0 VO_WRL0 14
+VO_WRL1 WRL1 wrl1_o 0
+FO_WRL1 WRL1 0 VO_WRL1 14
+VO_WRL2 WRL2 wrl2_o 0
+FO_WRL2 WRL2 0 VO_WRL2 14
+VO_WRL3 WRL3 wrl3_o 0
+FO_WRL3 WRL3 0 VO_WRL3 14
+VO_WRL4 WRL4 wrl4_o 0
+FO_WRL4 WRL4 0 VO_WRL4 14
+VO_WRL5 WRL5 wrl5_o 0
+FO_WRL5 WRL5 0 VO_WRL5 14
+VO_WRL6 WRL6 wrl6_o 0
+FO_WRL6 WRL6 0 VO_WRL6 14
+VO_WRL7 WRL7 wrl7_o 0
+FO_WRL7 WRL7 0 VO_WRL7 14
+VO_WRL8 WRL8 wrl8_o 0
+FO_WRL8 WRL8 0 VO_WRL8 14
+VO_WRL9 WRL9 wrl9_o 0
+FO_WRL9 WRL9 0 VO_WRL9 14
+VO_WRL10 WRL10 wrl10_o 0
+FO_WRL10 WRL10 0 VO_WRL10 14
+VO_WRL11 WRL11 wrl11_o 0
+FO_WRL11 WRL11 0 VO_WRL11 14
+VO_WRL12 WRL12 wrl12_o 0
+FO_WRL12 WRL12 0 VO_WRL12 14
+VO_WRL13 WRL13 wrl13_o 0
+FO_WRL13 WRL13 0 VO_WRL13 14
+VO_WRL14 WRL14 wrl14_o 0
+FO_WRL14 WRL14 0 VO_WRL14 14
+VO_WRL15 WRL15 wrl15_o 0
+FO_WRL15 WRL15 0 VO_WRL15 14
+VO_PRE_N PRE_N pre_n_o 0
+FO_PRE_N PRE_N 0 VO_PRE_N 14
+VO_RPRE_N RPRE_N rpre_n_o 0
+FO_RPRE_N RPRE_N 0 VO_RPRE_N 14
+VO_WEN WEN wen_o 0
+FO_WEN WEN 0 VO_WEN 14
+VO_LAT LAT lat_o 0
+FO_LAT LAT 0 VO_LAT 14
+VO_LAT_N LAT_N lat_n_o 0
+FO_LAT_N LAT_N 0 VO_LAT_N 14
+VO_STROBE STROBE strobe_o 0
+FO_STROBE STROBE 0 VO_STROBE 14
+VO_STROBE_N STROBE_N strobe_n_o 0
+FO_STROBE_N STROBE_N 0 VO_STROBE_N 14
+VO_VDD VDD vdd_o 0
+FO_VDD VDD 0 VO_VDD 14
+VO_VGND VGND vgnd_o 0
+FO_VGND VGND 0 VO_VGND 14
+VO_VSS VSS vss_o 0
+FO_VSS VSS 0 VO_VSS 14
 
-* Row 15 of the other columns reads a 1 in every read, so that the footer carries the current of
-* 16 read stacks. Each gets its cell, its BRL precharge and the 41 fF that a whole BRL measures.
-.subckt column_bounce_stack WRL RPRE_N VDD VGND VSS
-XCELL VDD VDD BRL VSS WRL VDD VGND VSS bocrin_bitcell
-* the column's BRL precharge (bocrin_column)
-XPRE BRL RPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CBRL BRL VSS 40f
-.ends column_bounce_stack
-XS0 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS1 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS2 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS3 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS4 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS5 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS6 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS7 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS8 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS9 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS10 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS11 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS12 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS13 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
-XS14 WRL15 RPRE_N VDD VGND VSS column_bounce_stack
+* wires of the four column_io lines along 16 columns, 16 x 6.62 um at 0.2 fF/um, as the macro's
+* top level has them
+CLAT LAT VSS 21.2f
+CLATN LAT_N VSS 21.2f
+CSTROBE STROBE VSS 21.2f
+CSTROBEN STROBE_N VSS 21.2f
 
 * trip table: supply shift, and a servo on BRL through 1 ohm, opened before the transients
 VSHIFT vdd_shift 0 0
@@ -106,25 +225,28 @@ VSERVO servo 0 1
 BSERVO brl_force 0 V=v(servo)*1e3*(v(so)-0.5*(v(vdd)+v(vss)))
 RFORCE brl_force BRL 1
 
-* The other columns' row 15 holds 1 and the output register starts at 0. The drawn column gets
+* The other columns hold 1 in every row and their output registers start at 0, as does the drawn
+* column's register. The drawn column gets
 * no nodesets, because only its ports can be reached once it is extracted, and its row 15 is
 * written before any read.
 .nodeset v(xio.slave)=0 v(xio.slave_in)={vdd}
-.nodeset v(xs0.xcell.q)={vdd} v(xs0.xcell.qb)=0
-.nodeset v(xs1.xcell.q)={vdd} v(xs1.xcell.qb)=0
-.nodeset v(xs2.xcell.q)={vdd} v(xs2.xcell.qb)=0
-.nodeset v(xs3.xcell.q)={vdd} v(xs3.xcell.qb)=0
-.nodeset v(xs4.xcell.q)={vdd} v(xs4.xcell.qb)=0
-.nodeset v(xs5.xcell.q)={vdd} v(xs5.xcell.qb)=0
-.nodeset v(xs6.xcell.q)={vdd} v(xs6.xcell.qb)=0
-.nodeset v(xs7.xcell.q)={vdd} v(xs7.xcell.qb)=0
-.nodeset v(xs8.xcell.q)={vdd} v(xs8.xcell.qb)=0
-.nodeset v(xs9.xcell.q)={vdd} v(xs9.xcell.qb)=0
-.nodeset v(xs10.xcell.q)={vdd} v(xs10.xcell.qb)=0
-.nodeset v(xs11.xcell.q)={vdd} v(xs11.xcell.qb)=0
-.nodeset v(xs12.xcell.q)={vdd} v(xs12.xcell.qb)=0
-.nodeset v(xs13.xcell.q)={vdd} v(xs13.xcell.qb)=0
-.nodeset v(xs14.xcell.q)={vdd} v(xs14.xcell.qb)=0
+.nodeset v(xother.xcol.xcell0.q)={vdd} v(xother.xcol.xcell0.qb)=0
+.nodeset v(xother.xcol.xcell1.q)={vdd} v(xother.xcol.xcell1.qb)=0
+.nodeset v(xother.xcol.xcell2.q)={vdd} v(xother.xcol.xcell2.qb)=0
+.nodeset v(xother.xcol.xcell3.q)={vdd} v(xother.xcol.xcell3.qb)=0
+.nodeset v(xother.xcol.xcell4.q)={vdd} v(xother.xcol.xcell4.qb)=0
+.nodeset v(xother.xcol.xcell5.q)={vdd} v(xother.xcol.xcell5.qb)=0
+.nodeset v(xother.xcol.xcell6.q)={vdd} v(xother.xcol.xcell6.qb)=0
+.nodeset v(xother.xcol.xcell7.q)={vdd} v(xother.xcol.xcell7.qb)=0
+.nodeset v(xother.xcol.xcell8.q)={vdd} v(xother.xcol.xcell8.qb)=0
+.nodeset v(xother.xcol.xcell9.q)={vdd} v(xother.xcol.xcell9.qb)=0
+.nodeset v(xother.xcol.xcell10.q)={vdd} v(xother.xcol.xcell10.qb)=0
+.nodeset v(xother.xcol.xcell11.q)={vdd} v(xother.xcol.xcell11.qb)=0
+.nodeset v(xother.xcol.xcell12.q)={vdd} v(xother.xcol.xcell12.qb)=0
+.nodeset v(xother.xcol.xcell13.q)={vdd} v(xother.xcol.xcell13.qb)=0
+.nodeset v(xother.xcol.xcell14.q)={vdd} v(xother.xcol.xcell14.qb)=0
+.nodeset v(xother.xcol.xcell15.q)={vdd} v(xother.xcol.xcell15.qb)=0
+.nodeset v(xother.xio.slave)=0 v(xother.xio.slave_in)={vdd}
 
 .control
 set num_threads=1
