@@ -3,7 +3,12 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include power_top.inc
 .include stim/power.inc
+.include stim/wake_nodeset.inc
+.include stim/far_column_nodes.inc
 .param vdd=1.8
+* start state: checkerboard by nodesets, so that no cell starts near its metastable point, where
+* it would draw through current until the first write of its row or for the whole run.
+.param pol=1
 .csparam supply={vdd}
 
 XDUT clk en we a0 a1 a2 a3

@@ -243,7 +243,10 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - Exists. cells/make_sram256.py takes the per-column wiring of the other columns from the
        drawn column's extraction and adds none for column 15, and the column bench adds no loads
        for the column. The one-column timer-rule deck, which carried its own loads, is replaced by
-       the column bench.
+       the column bench. The column bench stands for the other 15 columns with one schematic
+       column that carries the same extracted wiring, its currents taken 15 times; a 2-sample run
+       at tt (`signoff sim signoff/column.toml column_bounce --corner tt --samples 2`, commit
+       ebe11e8) gave 623.8 mV and a timer ratio of 4.40.
    * - P5
      - high
      - The column configuration needs a locked limits file of its own name, and under a layout
