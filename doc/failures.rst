@@ -468,3 +468,44 @@ Cause: the lower segment of the right qb li bar was drawn up to y = 0.875 in pla
 came within li spacing of the right VGND li bar.
 
 Fix: the segment ends at 0.74.
+
+Sleep pull-ups on hvt without new sizes
+---------------------------------------
+
+Seen in the access bench at ss_cold in development: with every pull-up that is off in sleep moved
+from pfet_01v8 to pfet_01v8_hvt at its old width, CLK to Q took 3.06 ns, near the whole access
+budget of the plan.
+
+Cause: the hvt device keeps about two thirds of the pfet_01v8 drive at ss_cold, and the read path
+(ck, the precharge release, RPH, the timer inverters and STROBE) rises through those pull-ups.
+
+Fix: only the read-path pull-ups were widened (RPH and STROBE to 6 um, RPRE_N to 3.36 um, ck2 and
+the timer inverters to 1.68 um). Widening every driver as well was tried and raised the energy a
+cycle, because the write phase, LAT_N and the Q drivers swing in most cycles; those keep their
+widths, since they have time to spare. The access bench at ss_cold then gave 2.80 ns.
+
+Weak drive of the hvt model at ff between 4 and 5.5 um
+------------------------------------------------------
+
+Seen in single-device operating points of pfet_01v8_hvt at ff, 1.98 V and 125 C in development:
+widths from 4 to 5.5 um gave up to a third less drive than the widths either side.
+
+Cause: in the kit's model, not in the design. Which of the model's width bins makes the step was
+not examined here.
+
+Fix: RPH, on the access path, takes 6 um, clear of those widths. The clock driver keeps 5.04 um,
+which slows ck only at the fast corner, where the timing has the most room. Stated in the control
+block's comments.
+
+Power bench figure moved with the netlist
+-----------------------------------------
+
+Seen in the power bench at tt: its figure moved by about 2 uA between two netlists that differed
+only in the control block's pull-ups.
+
+Cause: the bench had no nodesets on the cells, so the cells that the stimulus never writes started
+wherever the operating point left them, some of them near their metastable point, drawing through
+current for part or all of the run.
+
+Fix: the bench takes the checkerboard nodesets of the wake and leakage benches. The supply current
+at tt with the hvt pull-ups is 85.9 uA (`signoff sim signoff/bocrin.toml power --corner tt`).
