@@ -108,7 +108,13 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - Pull-up channel of at least 0.5 um, footer off current at most 10% of the awake array
        leakage, off-current columns in the sizing tables.
      - leakage bench (sleep_leakage row) and the off-current table of ``make tables``.
-     - Exists. The leakage bench gives 22.1 % at ff_hot (limit 35 %). The 2 uA stretch figure is missed at 31.4 uA, set by periphery leakage.
+     - Exists. The leakage bench gives 31.2 % at ff_hot (limit 35 %) with the column supply
+       counted in full (L2). The 2 uA stretch figure was missed at 31.4 uA and then 20.3 uA, set by
+       pfet_01v8 pull-ups of the periphery that are off in sleep. With every such pull-up in the
+       control block, the data latches, the output registers and the Q drivers on pfet_01v8_hvt,
+       and the read-path pull-ups widened for the hvt drive at ss_cold, the leakage bench at
+       ff_hot gave 0.125 uA (met) and the access bench at ss_cold 2.80 ns (``signoff sim`` runs on
+       commit ebe11e8).
    * - R11
      - medium
      - At the cold corners the array leaks less than ngspice's default GMIN currents inject, so the
