@@ -36,9 +36,10 @@ RVSS vss 0 2
 * VGND and the cells held through the sleep operating point
 * With VGND free, the sleep operating point does not converge from the nodesets at ss_cold, and
 * the gmin stepping that follows drops them and leaves cells metastable. VHOLD therefore holds
-* VGND at the settled level that the sweeps below find, and the keepers of wake_keepers.inc tie
-* the high node of each cell to VDD, which keeps the cell's state through gmin stepping without
-* moving any current into VGND. All of them open over the first nanosecond of the transient.
+* VGND at the settled level that the sweeps below find for gmin 1e-16, and the keepers of
+* wake_keepers.inc tie the high node of each cell to VDD, which keeps the cell's state through
+* gmin stepping without moving any current into VGND. All of them open over the first
+* nanosecond of the transient.
 .model wake_keeper sw vt=0.5 vh=0 ron=1 roff=1e18
 VRELEASE release 0 PWL(0 1 1n 0)
 VKEEP_ONE keep_one 0 PWL(0 {pol} 1n 0)
@@ -112,17 +113,26 @@ foreach pol 1 0
     end
     let iarray = i(vhold)
     wrdata wake{$pol}_vgnd_{$pass}.txt iarray weakest
+    if $pass = 1e-14
+      set high_plot = $curplot
+    end
   end
 
-  * the crossing at gmin 1e-15, by linear interpolation
-  let above = mean(iarray gt 0) * length(iarray)
-  if (above < 1) + (above > length(iarray) - 0.5)
-    echo "error: the fine sweep at gmin 1e-15 does not cross zero"
+  * The held level is where the array's current crosses zero with gmin cut to 1e-16, taken
+  * linearly in gmin from the two sweeps: I(1e-16) = I(1e-15) - 0.1 (I(1e-14) - I(1e-15)). The
+  * transient runs at 1e-15, and the drift that the post script prints shows how far VGND moves
+  * from the held level while the macro sleeps. At ss_cold gmin 1e-15 alone puts the level about
+  * 12 mV away (wake bench at ss_cold, held at the 1e-15 level).
+  let i_high = {$high_plot}.iarray
+  let icut = iarray - 0.1 * (i_high - iarray)
+  let above = mean(icut gt 0) * length(icut)
+  if (above < 1) + (above > length(icut) - 0.5)
+    echo "error: the fine sweeps taken to gmin 1e-16 do not cross zero"
     quit 1
   end
   let sweep = v(xdut.vgnd) - v(vss)
-  let current_before = iarray[above - 1]
-  let current_after = iarray[above]
+  let current_before = icut[above - 1]
+  let current_after = icut[above]
   let level_before = sweep[above - 1]
   let level_after = sweep[above]
   let settled = level_before + (level_after - level_before) * current_before / (current_before - current_after)

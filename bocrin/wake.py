@@ -3,7 +3,6 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from typing import Optional
 
 import numpy as np
 
@@ -29,7 +28,7 @@ SPLIT = 0.6
 # others are dropped and counted, as in the hold bench.
 SWEEP_SPLIT = 0.5
 
-# gmin of the transient and of the second held sweep, and the cut one for the gmin check (S)
+# gmin of the transient and of the second held sweep, and the cut one at which VGND is held (S)
 GMIN = 1e-15
 GMIN_HIGH = 1e-14
 GMIN_CUT = 1e-16
@@ -50,7 +49,7 @@ class Cycle:
     started: int
     settled: float
     dropped: int
-    gmin_shift: Optional[float]
+    gmin_shift: float
     drift: float
 
 
@@ -139,62 +138,55 @@ def read_sweep(path):
     return level, current, weakest >= SWEEP_SPLIT
 
 
-def settled_levels(prefix, notes):
-    """Settled VGND at the transient's gmin and with gmin cut tenfold, and the points dropped.
+def settled_levels(prefix):
+    """Settled VGND with gmin cut tenfold, where the deck holds it, and at the transient's gmin,
+    and the points dropped.
 
     At a held VGND the array's current is linear in gmin, I = I0 + gmin K, so the current at the
-    cut gmin follows from the sweeps at GMIN and GMIN_HIGH on the same points. The level at the
-    cut gmin only feeds the gmin check, so where it cannot be found it is left out with a note.
+    cut gmin follows from the sweeps at GMIN and GMIN_HIGH on the same points.
     """
     level, working, good = read_sweep(f"{prefix}_vgnd_{GMIN:.0e}.txt")
     other, high, good_high = read_sweep(f"{prefix}_vgnd_{GMIN_HIGH:.0e}.txt")
     if len(other) != len(level) or np.any(np.abs(other - level) > 1e-9):
         raise WakeError(f"{prefix}: the held sweeps at the two values of gmin are not on the "
                         "same points")
-    kept = np.flatnonzero(good)
-    operating = settled_level(level[kept], working[kept], f"{prefix} at gmin {GMIN:g}", kept)
     both = np.flatnonzero(good & good_high)
     cut = working + (GMIN_CUT - GMIN) * (high - working) / (GMIN_HIGH - GMIN)
-    try:
-        low_gmin = settled_level(level[both], cut[both], f"{prefix} at gmin {GMIN_CUT:g}", both)
-    except HoldError as error:
-        notes.append(f"no gmin check: {error}")
-        low_gmin = None
-    return operating, low_gmin, int((~good).sum() + (~good_high).sum())
+    held = settled_level(level[both], cut[both], f"{prefix} at gmin {GMIN_CUT:g}", both)
+    kept = np.flatnonzero(good)
+    transient = settled_level(level[kept], working[kept], f"{prefix} at gmin {GMIN:g}", kept)
+    return held, transient, int((~good).sum() + (~good_high).sum())
 
 
-def measure_cycle(prefix, polarity, read_at, read_row, vdd, notes=None):
+def measure_cycle(prefix, polarity, read_at, read_row, vdd):
     time, (sleep, vgnd, gate, *outputs) = read_wave(f"{prefix}_wave.txt")
     q_start, qb_start = read_cells(f"{prefix}_start.txt")
     q_end, qb_end = read_cells(f"{prefix}_cells.txt")
-    vgnd_op, vgnd_low_gmin, dropped = settled_levels(prefix, [] if notes is None else notes)
-    check_start(sleep, vgnd, vgnd_op, vdd)
+    vgnd_held, vgnd_transient_gmin, dropped = settled_levels(prefix)
+    check_start(sleep, vgnd, vgnd_held, vdd)
     return Cycle(polarity=polarity,
                  wake=wake_time(time, gate, vgnd, vdd),
                  read_correct=read_correct(time, outputs, read_at, read_row, polarity, vdd),
                  retained=retained(q_end, qb_end, polarity, vdd),
                  started=retained(q_start, qb_start, polarity, vdd - vgnd[0]),
-                 settled=vgnd_op,
+                 settled=vgnd_held,
                  dropped=dropped,
-                 gmin_shift=None if vgnd_low_gmin is None else abs(vgnd_op - vgnd_low_gmin),
-                 drift=drift(time, vgnd, vgnd_op, sleep_end(time, sleep, vdd)))
+                 gmin_shift=abs(vgnd_transient_gmin - vgnd_held),
+                 drift=drift(time, vgnd, vgnd_held, sleep_end(time, sleep, vdd)))
 
 
 def figures(cycles):
     """Worst wake time, reads, retention, start states and dropped sweep points summed, worst gmin
-    shift of the cycles that have one and worst drift, in ns and mV."""
-    result = {
+    shift and worst drift, in ns and mV."""
+    return {
         "wake_ns": 1e9 * max(cycle.wake for cycle in cycles),
         "read_bits_correct": sum(cycle.read_correct for cycle in cycles),
         "bits_retained": sum(cycle.retained for cycle in cycles),
         "start_bits_correct": sum(cycle.started for cycle in cycles),
         "vgnd_sweep_dropped": sum(cycle.dropped for cycle in cycles),
+        "vgnd_gmin_shift_mv": 1e3 * max(cycle.gmin_shift for cycle in cycles),
+        "vgnd_sleep_drift_mv": 1e3 * max(cycle.drift for cycle in cycles),
     }
-    shifts = [cycle.gmin_shift for cycle in cycles if cycle.gmin_shift is not None]
-    if shifts:
-        result["vgnd_gmin_shift_mv"] = 1e3 * max(shifts)
-    result["vgnd_sleep_drift_mv"] = 1e3 * max(cycle.drift for cycle in cycles)
-    return result
 
 
 def parse_cycle(text):
@@ -221,17 +213,14 @@ def main(argv=None):
         if not 0 <= args.read_row < ROWS:
             raise WakeError(f"no row {args.read_row}")
         cycles = []
-        notes = []
         for text in args.cycles:
             polarity, prefix = parse_cycle(text)
             cycles.append(measure_cycle(str(wrdata.run_path(prefix)), polarity, read_at,
-                                        args.read_row, vdd, notes))
+                                        args.read_row, vdd))
     except (WakeError, AccessError, HoldError, wrdata.WrdataError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"wake: note: {note}", file=sys.stderr)
     for cycle in cycles:
         print(f"polarity {cycle.polarity}: VGND settled at {1e3 * cycle.settled:.1f} mV, "
               f"{cycle.started} of {ROWS * COLUMNS} cells in their state at the start, wake "

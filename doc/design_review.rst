@@ -125,7 +125,12 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        1e-15 and 1e-14, takes the current to zero gmin, and prints vgnd_gmin_check_mv, what a
        third sweep at 1e-13 shows the curvature in gmin leaves (at most 5 mV).
      - Exists. VGND moved 0.18 mV at tt and 0.003 mV at ff_hot in the wake bench and 0.002 mV at
-       ff_hot in the leakage bench. In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
+       ff_hot in the leakage bench. At ss_cold the wake bench's level at gmin 1e-15 lay 12.2 mV
+       from the level taken to 1e-16, over the 5 mV aimed at. The wake bench now holds VGND
+       through the operating point at the level for 1e-16, and VGND then moved at most 0.93 mV
+       from it while the macro slept at gmin 1e-15 (vgnd_sleep_drift_mv; settled at 408.5 mV,
+       wake 0.153 ns, 32 bits read and 512 retained; ``signoff sim signoff/bocrin.toml wake
+       --corner ss_cold`` on the commit that made the change). In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
        in 4 samples of a single-corner run, where gmin 1e-15 alone would have put VGND 7 to 32 mV
        low. Below 1e-15 the
        whole-array sweeps do not converge reliably (see the failure notes).

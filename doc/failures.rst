@@ -509,3 +509,17 @@ current for part or all of the run.
 
 Fix: the bench takes the checkerboard nodesets of the wake and leakage benches. The supply current
 at tt with the hvt pull-ups is 85.9 uA (`signoff sim signoff/bocrin.toml power --corner tt`).
+
+Wake bench's VGND level set by gmin at ss_cold
+----------------------------------------------
+
+Seen in the wake bench at ss_cold: the held sweeps put the settled VGND 12.2 mV apart at gmin
+1e-15 and taken linearly to 1e-16, against the 5 mV that the plan allows, and the transient ran
+from the 1e-15 level.
+
+Cause: at -40 C the array's leakage into VGND is a few picoamperes, so the gmin conductances at
+1e-15 S carry a share of it, and the whole-macro sweeps do not converge at 1e-16 itself.
+
+Fix: the deck holds VGND through the operating point at the level for gmin 1e-16, taken from the
+two sweeps that it runs anyway, and the post script checks the start against that level and
+measures the drift from it. At ss_cold VGND then moved at most 0.93 mV from it while asleep.

@@ -40,8 +40,9 @@ def edit_wave(prefix, vector, change):
 # cycle_*.txt: SLEEP falls through 0.9 V at 20.1 ns, the footer gate rises through it at 21.2 ns
 # and VGND falls from 0.3 V to 50 mV at 23.7 ns. Q3 sits at mid-rail at the read; cell 17 is
 # flipped and cell 40 is split by only 0.6 V at the end. At the start cell 33 is metastable and
-# cell 50 is split by 1.0 V of a cell voltage of 1.5 V. The held sweeps cross zero at 0.3 V
-# (gmin 1e-15) and 0.29 V (gmin 1e-14), which puts the level at gmin 1e-16 at 0.301 V.
+# cell 50 is split by 1.0 V of a cell voltage of 1.5 V. The held sweeps cross zero at 0.299 V
+# (gmin 1e-15) and 0.289 V (gmin 1e-14), which puts the level at gmin 1e-16, where VGND is held,
+# at 0.3 V.
 def test_known_cycle():
     cycle = measure()
     assert cycle.wake == pytest.approx(2.5 * NS, abs=1e-15)
@@ -85,7 +86,7 @@ def set_levels(prefix, low_gmin, operating):
 
 def test_levels_come_from_the_sweeps(tmp_path):
     prefix = copy_cycle(tmp_path)
-    set_levels(prefix, 0.3032, 0.3012)
+    set_levels(prefix, 0.3012, 0.2992)
     cycle = measure(prefix)
     assert cycle.settled == pytest.approx(0.3012, abs=1e-9)
     assert cycle.gmin_shift == pytest.approx(2e-3, abs=1e-9)
@@ -140,18 +141,18 @@ def test_sweep_needs_one_falling_crossing(tmp_path, change, message):
         measure(prefix)
 
 
-def test_level_with_gmin_cut_outside_the_sweep_leaves_a_note(tmp_path):
-    # at gmin 1e-14 the current crosses 0.2 V, so taken to 1e-16 it crosses at 0.31 V; from a
-    # crossing at -0.2 V it would cross at 0.35 V, past the last point at 0.345 V
+def test_level_with_gmin_cut_outside_the_sweep_fails(tmp_path):
+    # at gmin 1e-14 the current crosses 0.2 V, so taken to 1e-16 it crosses at 0.3089 V; from a
+    # crossing at -0.2 V it would cross at 0.3489 V, past the last point at 0.345 V
     prefix = copy_cycle(tmp_path)
     write_sweep(f"{prefix}_vgnd_1e-14.txt", 0.2, centre=0.3)
-    assert measure(prefix).gmin_shift == pytest.approx(0.01, abs=1e-9)
+    edit_wave(prefix, 1, lambda t, v: np.where(t == 0, 0.3089, v))
+    cycle = measure(prefix)
+    assert cycle.settled == pytest.approx(0.3089, abs=1e-9)
+    assert cycle.gmin_shift == pytest.approx(0.0099, abs=1e-9)
     write_sweep(f"{prefix}_vgnd_1e-14.txt", -0.2, centre=0.3)
-    notes = []
-    cycle = wake.measure_cycle(str(prefix), 1, 40 * NS, 15, VDD, notes)
-    assert cycle.gmin_shift is None
-    assert cycle.settled == pytest.approx(0.3, abs=1e-9)
-    assert len(notes) == 1 and "does not cross zero" in notes[0]
+    with pytest.raises(HoldError, match="does not cross zero"):
+        measure(prefix)
 
 
 def test_start_state_counts_every_cell(tmp_path):
@@ -254,17 +255,6 @@ def test_figures_take_the_worst_and_sum(order):
     assert figures["vgnd_sweep_dropped"] == 2
     assert figures["vgnd_gmin_shift_mv"] == pytest.approx(2.0)
     assert figures["vgnd_sleep_drift_mv"] == pytest.approx(3.0)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_gmin_shift_comes_from_the_cycles_that_have_one(order):
-    checked, unchecked = cycle(1, 1.0, 16, 256, 256, 0, 0.5, 3.0), cycle(0, 3.0, 16, 256, 256, 0,
-                                                                           2.0, 1.0)
-    unchecked.gmin_shift = None
-    figures = wake.figures([checked, unchecked][::order])
-    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(0.5)
-    checked.gmin_shift = None
-    assert "vgnd_gmin_shift_mv" not in wake.figures([checked, unchecked][::order])
 
 
 @pytest.mark.parametrize("part, name", [("wave", "empty.txt"), ("wave", "ragged.txt"),

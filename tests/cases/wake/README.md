@@ -19,5 +19,6 @@ cell 33 (column 2, row 1) is metastable with both nodes at 1.05 V, and cell 50 (
 holds its 1 with the nodes 1.0 V apart, which is two thirds of the cell voltage of 1.5 V.
 
 The held sweeps run from 0.255 to 0.345 V in 10 mV steps with a current falling by 2 pA a step. It
-crosses zero at 0.3 V at gmin 1e-15 and at 0.29 V at gmin 1e-14, so the current taken to gmin
-1e-16 crosses at 0.301 V. The weakest split is VDD less VGND at every point.
+crosses zero at 0.299 V at gmin 1e-15 and at 0.289 V at gmin 1e-14, so the current taken to gmin
+1e-16 crosses at 0.3 V, the level at which the bench holds VGND through the operating point. The
+weakest split is VDD less VGND at every point.
