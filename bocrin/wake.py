@@ -28,6 +28,11 @@ SPLIT = 0.6
 # others are dropped and counted, as in the hold bench.
 SWEEP_SPLIT = 0.5
 
+# A point whose weakest cell is split by more than the cell voltage VDD - VGND, with this much
+# to spare for the drop across the 2 ohm supply resistors (V), is no solution at the held VGND
+# and is dropped too.
+SPLIT_SLACK = 0.01
+
 # gmin of the transient and of the second held sweep, and the cut one at which VGND is held (S)
 GMIN = 1e-15
 GMIN_HIGH = 1e-14
@@ -132,21 +137,22 @@ def read_cells(path):
     return q, qb
 
 
-def read_sweep(path):
-    """VGND, the array's current into it, and which points have every cell in its state."""
+def read_sweep(path, vdd):
+    """VGND, the array's current into it, and which points have every cell in its state, split
+    by no more than the cell voltage."""
     (level, current), (_, weakest) = wrdata.read_pairs(path, 2)
-    return level, current, weakest >= SWEEP_SPLIT
+    return level, current, (weakest >= SWEEP_SPLIT) & (weakest <= vdd - level + SPLIT_SLACK)
 
 
-def settled_levels(prefix):
+def settled_levels(prefix, vdd):
     """Settled VGND with gmin cut tenfold, where the deck holds it, and at the transient's gmin,
     and the points dropped.
 
     At a held VGND the array's current is linear in gmin, I = I0 + gmin K, so the current at the
     cut gmin follows from the sweeps at GMIN and GMIN_HIGH on the same points.
     """
-    level, working, good = read_sweep(f"{prefix}_vgnd_{GMIN:.0e}.txt")
-    other, high, good_high = read_sweep(f"{prefix}_vgnd_{GMIN_HIGH:.0e}.txt")
+    level, working, good = read_sweep(f"{prefix}_vgnd_{GMIN:.0e}.txt", vdd)
+    other, high, good_high = read_sweep(f"{prefix}_vgnd_{GMIN_HIGH:.0e}.txt", vdd)
     if len(other) != len(level) or np.any(np.abs(other - level) > 1e-9):
         raise WakeError(f"{prefix}: the held sweeps at the two values of gmin are not on the "
                         "same points")
@@ -162,7 +168,7 @@ def measure_cycle(prefix, polarity, read_at, read_row, vdd):
     time, (sleep, vgnd, gate, *outputs) = read_wave(f"{prefix}_wave.txt")
     q_start, qb_start = read_cells(f"{prefix}_start.txt")
     q_end, qb_end = read_cells(f"{prefix}_cells.txt")
-    vgnd_held, vgnd_transient_gmin, dropped = settled_levels(prefix)
+    vgnd_held, vgnd_transient_gmin, dropped = settled_levels(prefix, vdd)
     check_start(sleep, vgnd, vgnd_held, vdd)
     return Cycle(polarity=polarity,
                  wake=wake_time(time, gate, vgnd, vdd),

@@ -523,3 +523,9 @@ Cause: at -40 C the array's leakage into VGND is a few picoamperes, so the gmin 
 Fix: the deck holds VGND through the operating point at the level for gmin 1e-16, taken from the
 two sweeps that it runs anyway, and the post script checks the start against that level and
 measures the drift from it. At ss_cold VGND then moved at most 0.93 mV from it while asleep.
+
+In the same run one point of the sweep at gmin 1e-15, at a held VGND of 330 mV, had its weakest
+cell split by the full 1.62 V and almost no current, which no solution at that level can give,
+and the post script had kept it. It now drops, and counts in vgnd_sweep_dropped, every point
+whose weakest split exceeds the cell voltage by more than 10 mV (1 point at ss_cold, no change to
+the settled level).

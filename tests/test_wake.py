@@ -107,6 +107,22 @@ def test_sweep_points_with_a_cell_off_its_state_are_dropped(tmp_path, gmin):
     assert cycle.gmin_shift == pytest.approx(1e-3, abs=1e-9)
 
 
+@pytest.mark.parametrize("gmin", ["1e-15", "1e-14"])
+def test_sweep_points_split_past_the_cell_voltage_are_dropped(tmp_path, gmin):
+    # at 0.275 V the cell voltage is 1.525 V: a split 9 mV over it counts, 11 mV over it does not
+    prefix = copy_cycle(tmp_path)
+    data = wrdata.read(f"{prefix}_vgnd_{gmin}.txt")
+    data[2, 3] = 1.534
+    np.savetxt(f"{prefix}_vgnd_{gmin}.txt", data)
+    assert measure(prefix).dropped == 0
+    data[2, 3] = 1.536
+    data[2, 1] = -1e-12
+    np.savetxt(f"{prefix}_vgnd_{gmin}.txt", data)
+    cycle = measure(prefix)
+    assert cycle.dropped == 1
+    assert cycle.settled == pytest.approx(0.3, abs=1e-9)
+
+
 def test_crossing_among_dropped_points_fails(tmp_path):
     prefix = copy_cycle(tmp_path)
     data = wrdata.read(f"{prefix}_vgnd_1e-15.txt")
