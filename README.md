@@ -35,39 +35,38 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
 Column 15 is the drawn column, simulated from its extraction (capacitance only), and the wire
 loads of the other 15 columns come from the same extraction. Every other block is a schematic.
 The figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run` with `CI=true`
-and an empty HOME, commit 259cd49), every row at every corner of its rows and 24 mismatch samples
-where the row asks for them. In that run the 120 hold N-curve runs were stopped from outside by a
-process watchdog of ours that took them for stray runs, so hold_svnm gave no figure there. Its
-figures come from `signoff sim signoff/bocrin.toml hold_ncurve --samples 24` on the same clone
-and commit, run afterwards at all five corners.
+and an empty HOME, commit 3fd8cfb, 100 min), every row at every corner of its rows and 24
+mismatch samples where the row asks for them.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
 |---|---|---|---|---|
 | function_typical | at least 512 bits | 512 bits | tt | |
 | function | at least 128 bits | 128 bits | all five | |
-| access | at most 5 ns | 2.648 ns | ss_cold | from 1.360 ns |
-| bounce_margin | at least 150 mV | 499.0 mV | fs_hot | up to 732.9 mV |
+| access | at most 5 ns | 2.803 ns | ss_cold | from 1.522 ns |
+| bounce_margin | at least 150 mV | 509.9 mV | fs_hot | up to 731.8 mV |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 543.3 mV | sf_hot | |
 | hold_svnm | at least 80 mV, mean minus 3 sigma | 452.2 mV | sf_hot | tt 553.3, ss_cold 460.2, ff_hot 614.7, fs_hot 650.2 |
 | hold_free_svnm (own row) | at least 80 mV | 740.4 mV | ss_cold | up to 1218.3 mV |
 | hold_sinm (stretch) | at least 20 uA | 146.0 uA | tt | |
-| wake_time | at most 10 ns | 0.142 ns | ss_cold | from 0 |
+| wake_time | at most 10 ns | 0.153 ns | ss_cold | from 0 |
 | wake_read | at least 32 bits | 32 bits | all five | |
 | retention | at least 512 bits | 512 bits | all five | |
 | sleep_leakage | at most 35 % | 31.2 % | ff_hot | |
-| sleep_current (stretch) | at most 2 uA | 20.3 uA, missed | ff_hot | |
-| supply_current | at most 100 uA | 87.4 uA | tt | |
+| sleep_current (stretch) | at most 2 uA | 0.125 uA | ff_hot | |
+| supply_current | at most 100 uA | 85.9 uA | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
-| sleep_entry_vgnd (own row) | at most 80 mV | 40.9 mV | ff_hot | fs_hot 30.0 |
-| column_bounce_margin (drawn column) | at least 150 mV, mean minus 3 sigma | 639.0 mV | tt, 24 samples | |
-| column_timer_ratio (own row) | at least 1.5 | 4.88 | tt, worst of 24 samples | |
+| sleep_entry_vgnd (own row) | at most 80 mV | 39.3 mV | ff_hot | fs_hot 28.4 |
+| column_bounce_margin (drawn column) | at least 150 mV, mean minus 3 sigma | 596.9 mV | tt, 24 samples | |
+| column_timer_ratio (own row) | at least 1.5 | 4.19 | tt, worst of 24 samples | |
 
 The column configuration draws its mismatch samples at tt. A run of the column bench with 24
-samples at fs_hot, where the read stack is slowest against the timer, gave 465.7 mV and a timer
-ratio of 4.28 (`signoff sim signoff/column.toml column_bounce --corner fs_hot --samples 24`,
-commit 6527f7e). In the same CI run the planted decoder fault was caught by the function row
-(112 of 128 bits at every corner) and the planted layout fault by LVS.
+samples at fs_hot, where the read stack is slowest against the timer, gave 450.7 mV and a timer
+ratio of 4.10 (`signoff sim signoff/column.toml column_bounce --corner fs_hot --samples 24`,
+commit 3fd8cfb). The column bench stands for the other 15 columns with one schematic column that
+carries the extracted wiring, its currents taken 15 times. In the same CI run the planted decoder
+fault was caught by the function row (112 of 128 bits at every corner) and the planted layout
+fault by LVS.
 
 The drawn column is 6.62 um wide and 28.2 um tall, with a 6.62 um by 1.085 um bitcell. It
 passes DRC in KLayout and Magic and LVS in netgen.
@@ -75,9 +74,14 @@ passes DRC in KLayout and Magic and LVS in netgen.
 ![Drawn farthest column](doc/plots/column_layout.png)
 
 The supply current is the macro's alone: the Q-load flip-flops have their own supply. By block,
-the power bench at tt (commit a5585f7) puts 1.56 pJ a cycle into the control, 0.79 pJ into the 16
-columns (array, bitlines, BRL and sense), 0.52 pJ into the data latches and output registers with
-their Q loads, 0.27 pJ into the decoder and nothing measurable into the footer.
+the power bench at tt in the same CI run puts 1.56 pJ a cycle into the control, 0.76 pJ into the
+16 columns (array, bitlines, BRL and sense), 0.51 pJ into the data latches and output registers
+with their Q loads, 0.27 pJ into the decoder and nothing measurable into the footer.
+
+Every pull-up that is off in sleep in the control block, the data latches, the output registers
+and the Q drivers is a pfet_01v8_hvt device, and the pull-ups on the read path are widened for
+its drive at ss_cold. That brought the sleep current from 20.3 uA to 0.125 uA at ff_hot, and the
+access time at ss_cold from 2.65 ns to 2.80 ns.
 
 The sleep leakage share counts everything that the column supply draws in both states: the cells,
 their bitlines, and the precharges, keepers, senses and write drivers, with the data latches and
@@ -89,6 +93,13 @@ its VGND pin held at the level where the whole array settles for the same corner
 free curve (hold_free_svnm) puts the same cell on the whole array's VGND left free, without
 mismatch. Its margin is larger, because the swept cell's own crowbar current lifts the free VGND
 by up to 930 mV. The runs at the crossings outside the sign-off corners are in doc/crossings.rst.
+
+The wake bench holds VGND through its sleep operating point at the level where the array's
+current crosses zero with gmin taken to 1e-16 from two held sweeps, and VGND then moved at most
+0.93 mV from it while asleep at ss_cold. In the same run one point of a held sweep at ss_cold
+converged only through ngspice's transient fallback, to a state that no solution at its held
+VGND can give; the post script dropped it (vgnd_sweep_dropped = 1), which `signoff` reports as a
+note on the wake bench.
 
 The model, the sequencer and its flow and the datasheet are not built yet, and their rows are
 listed in `signoff/pending`.
