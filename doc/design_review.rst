@@ -130,7 +130,8 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        through the operating point at the level for 1e-16, and VGND then moved at most 0.93 mV
        from it while the macro slept at gmin 1e-15 (vgnd_sleep_drift_mv; settled at 408.5 mV,
        wake 0.153 ns, 32 bits read and 512 retained; ``signoff sim signoff/bocrin.toml wake
-       --corner ss_cold`` on the commit that made the change). In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
+       --corner ss_cold`` on commit 8abaa72, and the same figures in the CI run named in the
+       README). In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
        in 4 samples of a single-corner run, where gmin 1e-15 alone would have put VGND 7 to 32 mV
        low. Below 1e-15 the
        whole-array sweeps do not converge reliably (see the failure notes).
