@@ -102,17 +102,22 @@ def settled_level(level, current, name="sweep", kept=None):
     return crossing
 
 
-def zero_gmin(currents, gmins):
-    """Current at zero gmin from the currents at two or more values of gmin, by the polynomial in
-    gmin through them (Lagrange), linear for two."""
+def at_gmin(currents, gmins, target):
+    """Current at gmin target from the currents at two or more values of gmin, by the polynomial
+    in gmin through them (Lagrange), linear for two."""
     total = 0.0
     for k, (current, gmin) in enumerate(zip(currents, gmins)):
         weight = 1.0
         for j, other in enumerate(gmins):
             if j != k:
-                weight *= other / (other - gmin)
+                weight *= (target - other) / (gmin - other)
         total = total + weight * np.asarray(current)
     return total
+
+
+def zero_gmin(currents, gmins):
+    """Current at zero gmin, as at_gmin."""
+    return at_gmin(currents, gmins, 0.0)
 
 
 def same_points(sweeps, names):

@@ -84,11 +84,6 @@ def read_grid(path):
     return grid
 
 
-def zero_gmin(low, high, ratio):
-    """A current linear in gmin, taken to zero from gmin and ratio times gmin."""
-    return low - (high - low) / (ratio - 1)
-
-
 def free_curve(node, vgnd, current, array, weakest):
     """Swept-node voltage, free VGND and node current, one point per column of the grid, the
     mask of grid points dropped for a group off its state, and the number of columns with more
@@ -154,10 +149,9 @@ def figures(folder, vdd):
         if any(not np.allclose(a, b, atol=1e-9) for a, b in zip(low[:2], high[:2])):
             raise FreeError(f"{node_name}: the sweeps at the two values of gmin differ in their "
                             "points")
-        ratio = GMIN[1] / GMIN[0]
         node, vgnd = low[0], low[1]
-        current = zero_gmin(low[2], high[2], ratio)
-        array = zero_gmin(low[3], high[3], ratio)
+        current = hold.zero_gmin((low[2], high[2]), GMIN)
+        array = hold.zero_gmin((low[3], high[3]), GMIN)
         weakest = np.minimum(low[4], high[4])
         grids[node_name] = node, vgnd, current
         curves[node_name], dropped[node_name], forks[node_name] = free_curve(

@@ -9,7 +9,7 @@ import numpy as np
 from bocrin import wrdata
 from bocrin.access import AccessError, crossings, parse_time
 from bocrin.bits import HIGH, LOW
-from bocrin.hold import HoldError, settled_level
+from bocrin.hold import HoldError, at_gmin, settled_level
 
 ROWS = 16
 COLUMNS = 16
@@ -157,7 +157,7 @@ def settled_levels(prefix, vdd):
         raise WakeError(f"{prefix}: the held sweeps at the two values of gmin are not on the "
                         "same points")
     both = np.flatnonzero(good & good_high)
-    cut = working + (GMIN_CUT - GMIN) * (high - working) / (GMIN_HIGH - GMIN)
+    cut = at_gmin((working, high), (GMIN, GMIN_HIGH), GMIN_CUT)
     held = settled_level(level[both], cut[both], f"{prefix} at gmin {GMIN_CUT:g}", both)
     kept = np.flatnonzero(good)
     transient = settled_level(level[kept], working[kept], f"{prefix} at gmin {GMIN:g}", kept)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bocrin import hold_free
+from bocrin import hold, hold_free
 
 VDD = 1.8
 LEVELS = np.round(np.arange(-0.12, 1.2 + 1e-9, 0.01), 6)
@@ -89,7 +89,7 @@ def test_wide_gap_fails():
 
 def test_zero_gmin():
     # a current linear in gmin: 10 at gmin, 100 at ten times gmin, 0 at none
-    assert hold_free.zero_gmin(10.0, 100.0, 10.0) == pytest.approx(0.0)
+    assert hold.zero_gmin((10.0, 100.0), hold_free.GMIN) == pytest.approx(0.0)
 
 
 def test_held_curve_interpolates_between_levels():
