@@ -69,6 +69,17 @@ def test_stored_bit():
     assert [wake.stored_bit(column, 3, 0) for column in range(4)] == [0, 1, 0, 1]
 
 
+def set_sweep_point(prefix, gmin, point, weakest=None, current=None):
+    """Set the weakest split and the current of points of a held sweep (an index or a slice)."""
+    path = f"{prefix}_vgnd_{gmin}.txt"
+    data = wrdata.read(path)
+    if weakest is not None:
+        data[point, 3] = weakest
+    if current is not None:
+        data[point, 1] = current
+    np.savetxt(path, data)
+
+
 def write_sweep(path, level, points=10, centre=None, slope=2e-10):
     """A held sweep in 10 mV steps around centre whose current falls through zero at level."""
     centre = level if centre is None else centre
@@ -97,10 +108,7 @@ def test_levels_come_from_the_sweeps(tmp_path):
 @pytest.mark.parametrize("gmin", ["1e-15", "1e-14"])
 def test_sweep_points_with_a_cell_off_its_state_are_dropped(tmp_path, gmin):
     prefix = copy_cycle(tmp_path)
-    data = wrdata.read(f"{prefix}_vgnd_{gmin}.txt")
-    data[2, 3] = 0.45
-    data[2, 1] = 1e-6
-    np.savetxt(f"{prefix}_vgnd_{gmin}.txt", data)
+    set_sweep_point(prefix, gmin, 2, weakest=0.45, current=1e-6)
     cycle = measure(prefix)
     assert cycle.dropped == 1
     assert cycle.settled == pytest.approx(0.3, abs=1e-9)
@@ -111,13 +119,9 @@ def test_sweep_points_with_a_cell_off_its_state_are_dropped(tmp_path, gmin):
 def test_sweep_points_split_past_the_cell_voltage_are_dropped(tmp_path, gmin):
     # at 0.275 V the cell voltage is 1.525 V: a split 9 mV over it counts, 11 mV over it does not
     prefix = copy_cycle(tmp_path)
-    data = wrdata.read(f"{prefix}_vgnd_{gmin}.txt")
-    data[2, 3] = 1.534
-    np.savetxt(f"{prefix}_vgnd_{gmin}.txt", data)
+    set_sweep_point(prefix, gmin, 2, weakest=1.534)
     assert measure(prefix).dropped == 0
-    data[2, 3] = 1.536
-    data[2, 1] = -1e-12
-    np.savetxt(f"{prefix}_vgnd_{gmin}.txt", data)
+    set_sweep_point(prefix, gmin, 2, weakest=1.536, current=-1e-12)
     cycle = measure(prefix)
     assert cycle.dropped == 1
     assert cycle.settled == pytest.approx(0.3, abs=1e-9)
@@ -125,9 +129,7 @@ def test_sweep_points_split_past_the_cell_voltage_are_dropped(tmp_path, gmin):
 
 def test_crossing_among_dropped_points_fails(tmp_path):
     prefix = copy_cycle(tmp_path)
-    data = wrdata.read(f"{prefix}_vgnd_1e-15.txt")
-    data[3:7, 3] = -1.5
-    np.savetxt(f"{prefix}_vgnd_1e-15.txt", data)
+    set_sweep_point(prefix, "1e-15", slice(3, 7), weakest=-1.5)
     with pytest.raises(HoldError, match="dropped"):
         measure(prefix)
 
