@@ -482,7 +482,9 @@ Cause: the hvt device keeps about two thirds of the pfet_01v8 drive at ss_cold, 
 Fix: only the read-path pull-ups were widened (RPH and STROBE to 6 um, RPRE_N to 3.36 um, ck2 and
 the timer inverters to 1.68 um). Widening every driver as well was tried and raised the energy a
 cycle, because the write phase, LAT_N and the Q drivers swing in most cycles; those keep their
-widths, since they have time to spare. The access bench at ss_cold then gave 2.80 ns.
+widths, since they have time to spare. The access bench at ss_cold then gave 2.80 ns
+(`signoff sim signoff/bocrin.toml access --corner ss_cold`, commit ebe11e8, and the same in the
+CI run named in the README).
 
 Weak drive of the hvt model at ff between 4 and 5.5 um
 ------------------------------------------------------
@@ -508,7 +510,8 @@ wherever the operating point left them, some of them near their metastable point
 current for part or all of the run.
 
 Fix: the bench takes the checkerboard nodesets of the wake and leakage benches. The supply current
-at tt with the hvt pull-ups is 85.9 uA (`signoff sim signoff/bocrin.toml power --corner tt`).
+at tt with the hvt pull-ups is 85.9 uA (`signoff sim signoff/bocrin.toml power --corner tt`,
+commit 5bfd4fd, and the same in the CI run named in the README).
 
 Wake bench's VGND level set by gmin at ss_cold
 ----------------------------------------------
@@ -522,7 +525,8 @@ Cause: at -40 C the array's leakage into VGND is a few picoamperes, so the gmin 
 
 Fix: the deck holds VGND through the operating point at the level for gmin 1e-16, taken from the
 two sweeps that it runs anyway, and the post script checks the start against that level and
-measures the drift from it. At ss_cold VGND then moved at most 0.93 mV from it while asleep.
+measures the drift from it. At ss_cold VGND then moved at most 0.93 mV from it while asleep
+(`signoff sim signoff/bocrin.toml wake --corner ss_cold`, commit 8abaa72).
 
 In the same run one point of the sweep at gmin 1e-15, at a held VGND of 330 mV, had its weakest
 cell split by the full 1.62 V and almost no current, which no solution at that level can give,
