@@ -9,17 +9,15 @@
 * In sleep VGND floats at the level where the cells' leakage into it equals the clamp current
 * plus the footer's off current: picoamperes at the cold corners, on a node of tens of megohms.
 * An operating point with VGND free does not converge there at the cold corners, and its
-* fallback, gmin stepping, drops the cells' nodesets. VGND is therefore held by a source and
-* swept, each point converging from the last with every cell in its state, and bocrin.hold takes
-* the settled level where the source's current falls through zero.
+* fallback, gmin stepping, drops the cells' nodesets. VGND is therefore held by a source, and
+* bocrin.hold runs this deck in ngspice's pipe mode: it moves the held level, solves an
+* operating point from the nodesets at each level it tries, and searches for the level where the
+* array's current equals the footer's.
 * The default gmin of 1e-12 across the array's junctions would outweigh its leakage at the cold
 * corners, and lower values do not converge reliably: at 1e-16 the operating point at VSS of 64
-* mismatched cells fell into gmin stepping and left every cell metastable, and in two of four
-* mismatch samples at ss_cold a fine sweep of the whole array at 1e-16 stayed on that branch. At a
-* held VGND the current is linear in gmin, so the sweeps run at 1e-15 and above and bocrin.hold
-* takes them to zero gmin. gmin 1e-15 can pull the level down by much more than the sweep step
-* where a sample's clamp is weak, so the coarse sweeps too are taken to zero gmin before the fine
-* sweeps are placed.
+* mismatched cells fell into gmin stepping and left every cell metastable. At a held VGND the
+* current is linear in gmin, so each level is solved at 1e-15 and 1e-14 and bocrin.hold takes
+* the currents to zero gmin.
 .option gmin=1e-15 klu
 
 * supplies through 2 ohm
@@ -27,10 +25,11 @@ VSUPPLY vdd_drive 0 {vdd}
 RVDD vdd_drive vdd 2
 RVSS vss 0 2
 
-* footer off
+* footer off, its current read apart from the array's
 VSLEEP sleep_drive 0 {vdd}
 RSLEEP sleep_drive sleep 1k
-XFOOTER sleep vgnd vdd vss bocrin_footer
+VFOOTER vgnd vgnd_footer 0
+XFOOTER sleep vgnd_footer vdd vss bocrin_footer
 
 * array in sleep
 * The column periphery sits on VDD and VSS, and in sleep its precharges hold every bitline at
@@ -92,14 +91,14 @@ XROW14 vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
 XSWEPT vdd vdd vdd vss vss vdd vgnd vss bocrin_bitcell
 
 
-* VGND held by the sweep
+* VGND held at the level under trial
 * The source sits on VGND itself: through a series resistor of 1 mohm its current would be read
 * from a voltage difference of femtovolts, and rounding alone would leave it a few tenths of a
 * picoampere uncertain.
 VHOLD vgnd vss 0
 
 .control
-save v(vgnd) i(vhold)
+save i(vhold) i(vfooter)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xcol{$column}.xcell{$row}.q) v(xcol{$column}.xcell{$row}.qb)
@@ -109,77 +108,5 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   save v(xrow{$row}.q) v(xrow{$row}.qb)
 end
 save v(xswept.q) v(xswept.qb)
-
-* passes 0 and 1: coarse sweeps up to 0.72 V in 40 mV steps at gmin 1e-15 and 1e-14, for the
-* settled level lies between 0.01 and about 0.55 V at every corner and sample; passes 2 to 4:
-* 10 mV steps over the 50 mV from the last coarse point at which the current taken to zero gmin
-* is above zero, at gmin 1e-15, 1e-14 and 1e-13
-let coarse_step = 0.04
-foreach pass 0 1 2 3 4
-  if $pass = 0
-    set name = coarse_1e-15
-    option gmin=1e-15
-    dc vhold 0 0.72 0.04
-    let coarse_low = i(vhold)
-    set low_plot = $curplot
-  end
-  if $pass = 1
-    set name = coarse_1e-14
-    option gmin=1e-14
-    dc vhold 0 0.72 0.04
-  end
-  if $pass > 1
-    if $pass = 2
-      let no_gmin = {$low_plot}.coarse_low - (i(vhold) - {$low_plot}.coarse_low) / 9
-      let count = mean(no_gmin gt 0) * length(no_gmin)
-      if count < 1
-        echo "error: the array's current is not positive at VSS"
-        quit 1
-      end
-      if count > length(no_gmin) - 0.5
-        echo "error: the array's current does not fall through zero below 0.72 V"
-        quit 1
-      end
-      let lo = coarse_step * (count - 1)
-      let hi = lo + 0.05
-      set lo = "$&lo"
-      set hi = "$&hi"
-      set name = fine_1e-15
-      option gmin=1e-15
-    end
-    if $pass = 3
-      set name = fine_1e-14
-      option gmin=1e-14
-    end
-    if $pass = 4
-      set name = fine_1e-13
-      option gmin=1e-13
-    end
-    dc vhold $lo $hi 0.01
-  end
-
-  * the weakest cell along the sweep: its split, signed so that a flipped cell is negative
-  let weakest = 0 * v(vgnd) + 1e30
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      if $column = 15
-        if $row = 15
-          set cell = xswept
-        else
-          set cell = xrow{$row}
-        end
-      else
-        set cell = xcol{$column}.xcell{$row}
-      end
-      let parity = ($row + $column) - 2 * floor(($row + $column) / 2)
-      let split = (2 * parity - 1) * (v({$cell}.q) - v({$cell}.qb))
-      let weakest = (split lt weakest) * split + (split ge weakest) * weakest
-    end
-  end
-
-  * current that the array pushes into VGND against the held level
-  let iarray = i(vhold)
-  wrdata hold_array_{$name}.txt iarray weakest
-end
 .endc
 .end

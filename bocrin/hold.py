@@ -1,13 +1,13 @@
 """Hold N-curve bench in two decks: the array's settled VGND, then the swept cell alone.
 
 In sleep VGND is a node of tens of megohms, so the crowbar current of a swept cell would lift it
-and read the margin high. The array deck (benches/hold_array.sp) holds VGND by a source and sweeps
-it, with every cell of the array in its checkerboard state: coarsely up from VSS, then finely
-across the crossing at three values of gmin. The settled level of the corner and sample is where
-the current that the array pushes into VGND against the source, taken to zero gmin, falls
-through zero. The cell deck (benches/hold_cell.sp) then sweeps Q and QB of one cell alone with
-its VGND pin held at that level, a DC sweep of eight devices in place of a sweep of the whole
-array.
+and read the margin high. The array deck (benches/hold_array.sp) holds VGND by a source, with
+every cell of the array in its checkerboard state, and runs in ngspice's pipe mode: bocrin.settle
+chooses each held level from the last, and at each one an operating point at two values of gmin
+gives the array's current into VGND and the footer's current out of it, taken to zero gmin. The
+settled level of the corner and sample is where the two are equal. The cell deck
+(benches/hold_cell.sp) then sweeps Q and QB of one cell alone with its VGND pin held at that
+level, a DC sweep of eight devices in place of a sweep of the whole array.
 
 Runs as a sign-off command bench: it reads SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, seed)
 and SIGNOFF_NETLIST (the bitcell), runs ngspice on both decks in SIGNOFF_DIR, and prints the
@@ -24,32 +24,33 @@ from pathlib import Path
 
 import numpy as np
 
-from bocrin import ncurve, wrdata
+from bocrin import ncurve, settle, spicepipe, wrdata
 
-# the array deck's sweeps: coarse over the whole range at the two lower values of gmin, then fine
-# across the crossing of the coarse current taken to zero gmin at all three
+# each held level is solved at the two lower values and taken to zero gmin linearly; the third
+# bounds the curvature in gmin at the trial nearest the settled level
 GMIN = (1e-15, 1e-14, 1e-13)
-COARSE = tuple(f"hold_array_coarse_{gmin:.0e}.txt" for gmin in GMIN[:2])
-FINE = tuple(f"hold_array_fine_{gmin:.0e}.txt" for gmin in GMIN)
 
 # the settled level taken to zero gmin from the two lower values (linear) and from all three
 # (quadratic) must agree within this (V)
 MAX_GMIN_SHIFT = 5e-3
 
-# A point of a sweep counts only with every cell split by at least this much, signed so that a
-# flipped cell is negative (V). When a DC point falls back to gmin stepping, the nodesets are
-# lost and cells can land on their metastable branch with microamperes of crowbar current. Such
-# points are simulator artefacts, so they are dropped and counted.
+# A trial counts only with every cell split by at least this much, signed so that a flipped cell
+# is negative (V). When an operating point falls back to gmin stepping or to a transient, the
+# nodesets are lost and cells can land on their metastable branch with microamperes of crowbar
+# current. Such trials are simulator artefacts, so they are dropped, counted and retried nearby.
 MIN_SPLIT = 0.5
 
 # a sign of the array's current counts once it leaves this band (A)
 HYSTERESIS_A = 1e-14
 
-# points of the shortest sweep: the fine sweeps have nine
+# points of the shortest sweep of a held-grid bench
 MIN_SWEEP_POINTS = 5
 
 # the points on either side of a crossing may be this many steps apart after dropped points
 MAX_GAP = 3
+
+# an operating point that ngspice reached only through its transient fallback
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
@@ -60,6 +61,11 @@ set numdgt=10
 set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
+
+# the array deck's cells: (instance path, column, row); rows 0 to 14 of column 15 are xrow0 to
+# xrow14 and row 15 of column 15 is the swept cell
+CELLS = ([(f"xcol{column}.xcell{row}", column, row) for column in range(15) for row in range(16)]
+         + [(f"xrow{row}", 15, row) for row in range(15)] + [("xswept", 15, 15)])
 
 
 class HoldError(RuntimeError):
@@ -120,69 +126,99 @@ def zero_gmin(currents, gmins):
     return at_gmin(currents, gmins, 0.0)
 
 
-def same_points(sweeps, names):
-    """The VGND points of sweeps that must share them."""
-    level = sweeps[names[0]][0][0]
-    for name in names[1:]:
-        other = sweeps[name][0][0]
-        if len(other) != len(level) or np.any(np.abs(other - level) > 1e-9):
-            raise HoldError(f"{names[0]} and {name} are not on the same points")
-    return level
-
-
-def array_figures(folder, vdd):
-    """Settled level, its gmin check, the weakest cell and the dropped points of the sweeps.
-
-    gmin adds conductances from every junction to the bulk, so at a held VGND the array's current
-    is nearly linear in gmin, I(V) = I0(V) + gmin K(V). The settled level is the crossing of I0
-    taken from the fine sweeps at the two lowest values. The gmin check is how far that lies from
-    the crossing of I0 taken through all three, which estimates what the curvature in gmin leaves
-    in the linear figure.
-    """
-    folder = Path(folder)
-    sweeps = {name: wrdata.read_pairs(folder / name, count=2) for name in (*COARSE, *FINE)}
-    dropped = 0
-    kept_points = {}
-    for name, ((level, current), (_, split)) in sweeps.items():
-        good = split >= MIN_SPLIT
-        dropped += int((~good).sum())
-        kept_points[name] = good
-
-    level = same_points(sweeps, COARSE)
-    good = kept_points[COARSE[0]] & kept_points[COARSE[1]]
-    no_gmin = zero_gmin([sweeps[name][0][1] for name in COARSE], GMIN[:2])
-    coarse = settled_level(level[good], no_gmin[good], "the coarse sweeps taken to zero gmin",
-                           np.flatnonzero(good))
-    (_, working), _ = sweeps[COARSE[0]]
-    at_working = settled_level(level[good], working[good], COARSE[0], np.flatnonzero(good))
+def weakest_split(values):
+    """Smallest split Q - QB of the array's cells in their checkerboard state, signed so that a
+    cell off its state is negative; values maps 'PATH.q' and 'PATH.qb' to volts."""
     weakest = float("inf")
-    for name in COARSE:
-        split = sweeps[name][1][1]
-        weakest = min(weakest, split[good][level[good] <= coarse].min(),
-                      float(np.interp(coarse, level[good], split[good])))
+    for path, column, row in CELLS:
+        try:
+            q, qb = values[f"{path}.q"], values[f"{path}.qb"]
+        except KeyError as error:
+            raise HoldError(f"no operating point value for {error.args[0]}") from None
+        sign = 1 if (column + row) % 2 else -1
+        weakest = min(weakest, sign * (q - qb))
+    return weakest
 
-    fine = same_points(sweeps, FINE)
-    if not fine[0] <= coarse <= fine[-1]:
-        raise HoldError(f"{FINE[0]}: the sweep from {fine[0]:.3f} to {fine[-1]:.3f} V does not "
-                        f"span the coarse level {coarse:.3f} V")
-    both = np.logical_and.reduce([kept_points[name] for name in FINE])
-    currents = [sweeps[name][0][1] for name in FINE]
-    kept = np.flatnonzero(both)
-    level = settled_level(fine[both], zero_gmin(currents[:2], GMIN[:2])[both],
-                          f"{FINE[0]} and {FINE[1]} taken to zero gmin", kept)
-    check = settled_level(fine[both], zero_gmin(currents, GMIN)[both],
-                          "the three fine sweeps taken to zero gmin", kept)
-    for name in FINE:
-        (_, _), (_, split_fine) = sweeps[name]
-        below = split_fine[both][fine[both] <= level]
-        if len(below):
-            weakest = min(weakest, below.min())
 
-    shift = abs(level - check)
+class ArrayDeck:
+    """The array deck in pipe mode: operating points at a held VGND and a given gmin."""
+
+    def __init__(self, session, target=0.0):
+        self.session = session
+        self.target = target
+        self.points = {}
+        self.dropped = 0
+
+    def solve(self, level, gmin):
+        """(array current into VGND, footer current out of it, weakest split, transient op)."""
+        self.session.command(f"option gmin={gmin:g}")
+        self.session.command(f"alter vhold dc={level!r}")
+        log = self.session.command("op")
+        fallback = any(TRANSIENT_OP.search(line) for line in log)
+        values = {}
+        for line in self.session.command("print all"):
+            match = spicepipe.VALUE.match(line)
+            if match:
+                try:
+                    values[match.group(1).lower()] = float(match.group(2))
+                except ValueError:
+                    raise HoldError(f"unreadable operating point value: {line.strip()}") from None
+        try:
+            footer = values["vfooter#branch"]
+            held = values["vhold#branch"]
+        except KeyError as error:
+            raise HoldError(f"no operating point current {error.args[0]}") from None
+        self.points[level, gmin] = (held + footer, footer, weakest_split(values), fallback)
+        return self.points[level, gmin]
+
+    def trial(self, level):
+        """A settle.Trial at level: both currents taken from the two lower values of gmin to the
+        target gmin, zero unless given."""
+        solved = [self.solve(level, gmin) for gmin in GMIN[:2]]
+        kept = all(split >= MIN_SPLIT and not fallback for _, _, split, fallback in solved)
+        if not kept:
+            self.dropped += 1
+        array = float(at_gmin([point[0] for point in solved], GMIN[:2], self.target))
+        footer = float(at_gmin([point[1] for point in solved], GMIN[:2], self.target))
+        return settle.Trial(level, array, footer, kept)
+
+
+def array_figures(deck, vdd):
+    """Settled level, its gmin check, the weakest cell and the dropped trials.
+
+    gmin adds conductances from every junction to the bulk, so at a held VGND the currents are
+    nearly linear in gmin, I(V) = I0(V) + gmin K(V), and each trial takes I0 from the two lower
+    values. The gmin check solves the trial nearest the settled level at the third value too, and
+    gives how far the level moves when the net current there is taken to zero gmin through all
+    three, which estimates what the curvature in gmin leaves in the linear figure.
+    """
+    try:
+        level, (lower, upper), trials = settle.settle(deck.trial)
+    except settle.SettleError as error:
+        raise HoldError(f"settled VGND: {error}") from None
+
+    nearest = min((lower, upper), key=lambda trial: abs(trial.level - level))
+    deck.solve(nearest.level, GMIN[2])
+    nets = [deck.points[nearest.level, gmin][0] - deck.points[nearest.level, gmin][1]
+            for gmin in GMIN]
+    slope = (upper.net - lower.net) / (upper.level - lower.level)
+    shift = abs(float(zero_gmin(nets, GMIN) - zero_gmin(nets[:2], GMIN[:2])) / slope)
     if shift >= MAX_GMIN_SHIFT:
         raise HoldError(f"the settled VGND taken to zero gmin from gmin {GMIN[0]:g} and "
                         f"{GMIN[1]:g} and from all three values differs by "
                         f"{1e3 * shift:.2f} mV, at least {1e3 * MAX_GMIN_SHIFT:.0f} mV")
+
+    def working(trial):
+        array, footer, _, _ = deck.points[trial.level, GMIN[0]]
+        return settle.Trial(trial.level, array, footer)
+
+    at_working = settle.crossing(working(lower), working(upper))
+
+    splits = {trial.level: min(deck.points[trial.level, gmin][2] for gmin in GMIN[:2])
+              for trial in trials if trial.kept}
+    weakest = min([split for trial_level, split in splits.items() if trial_level <= level]
+                  + [float(np.interp(level, [lower.level, upper.level],
+                                     [splits[lower.level], splits[upper.level]]))])
     return {
         "vgnd_settled_v": level,
         "vgnd_sleep_mv": 1e3 * level,
@@ -190,7 +226,8 @@ def array_figures(folder, vdd):
         "vgnd_gmin_check_mv": 1e3 * shift,
         "cell_voltage_v": vdd - level,
         "weakest_split_v": weakest,
-        "dropped_points": dropped,
+        "dropped_points": deck.dropped,
+        "array_trials": len(trials),
     }
 
 
@@ -235,9 +272,11 @@ def command_environment():
 
 
 def print_cpu_time():
-    """CPU time of the ngspice runs, for the record of what the bench costs in CI."""
+    """CPU time of the ngspice runs and the largest resident size of any of them, for the record
+    of what the bench costs in CI."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"ngspice_peak_mb = {usage.ru_maxrss / 1024:.0f}")
 
 
 def main(argv=None):
@@ -254,15 +293,15 @@ def main(argv=None):
 
     try:
         params = {"vdd": vdd}
-        log = run_deck(folder, "hold_array", deck_text(args.array, header, netlist, params))
-        check_log(log, "hold_array")
-        array = array_figures(folder, vdd)
+        (folder / "hold_array.sp").write_text(deck_text(args.array, header, netlist, params))
+        with spicepipe.Session(folder / "hold_array.sp", folder / "hold_array.log") as session:
+            array = array_figures(ArrayDeck(session), vdd)
         params["vgnd_hold"] = array["vgnd_settled_v"]
         log = run_deck(folder, "hold_cell", deck_text(args.cell, header, netlist, params))
         check_log(log, "hold_cell")
         notes = []
         curves = ncurve.hold_figures(folder, notes, ("held",))
-    except (HoldError, ncurve.NcurveError, wrdata.WrdataError) as error:
+    except (HoldError, spicepipe.SpiceError, ncurve.NcurveError, wrdata.WrdataError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
     for note in notes:

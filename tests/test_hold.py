@@ -1,3 +1,4 @@
+import math
 import os
 import stat
 import sys
@@ -6,52 +7,80 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bocrin import hold
+from bocrin import hold, settle
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
-# A stand-in for ngspice: for the array deck it copies sweeps of tests/cases/hold_bench and prints
-# log, for the cell deck it copies the held curves of tests/cases/hold and records the level that
-# it was given.
+# A stand-in for ngspice. In pipe mode (the array deck) it answers the commands that bocrin.hold
+# sends, with the array's current at zero gmin 3 pA (exp((0.4 - V) / 80 mV)) and the footer's
+# 3 pA exp((V - 0.4) / 80 mV), so that the settled level is 0.4 V; gmin adds gmin times 1000
+# junctions times V out of the array and, with bend set, gmin squared times 1e15 more. A cell
+# at column 3, row 5 flips at the levels listed in flip. Every command is echoed as ngspice
+# does. In batch mode (the cell deck) it copies the held curves of tests/cases/hold and records
+# the level that it was given.
 FAKE_NGSPICE = """#!{python}
-import re, shutil, sys
+import math, re, shutil, sys
 from pathlib import Path
+config = {config!r}
 deck = Path(sys.argv[-1])
-text = deck.read_text()
-if "hold_array" in deck.name:
-    print({log!r})
-    for source, target in {files!r}:
-        if source:
-            shutil.copy(Path({bench!r}) / source, target)
-else:
+if sys.argv[1] == "-b":
+    text = deck.read_text()
     level = re.search(r"^\\.param vgnd_hold=(.*)$", text, re.M).group(1)
     Path("level.txt").write_text(level)
     for node in ("q", "qb"):
-        shutil.copy(Path({cases!r}) / f"hold_{{node}}_held.txt", f"hold_{{node}}_held.txt")
-sys.exit({status})
+        shutil.copy(Path(config["cases"]) / f"hold_{{node}}_held.txt", f"hold_{{node}}_held.txt")
+    sys.exit(config["status"])
+gmin, level, count = 1e-12, 0.0, 0
+vdd = config["vdd"]
+for line in sys.stdin:
+    line = line.strip()
+    count += 1
+    print(f"ngspice {{count}} -> {{line}}", flush=True)
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("option gmin="):
+        gmin = float(line.split("=")[1])
+    elif line.startswith("alter vhold dc="):
+        level = float(line.split("=")[1])
+    elif line == "op":
+        print(config["log"], flush=True)
+        if config["exit_at_op"]:
+            sys.exit(1)
+    elif line == "print all":
+        array = 3e-12 * math.exp((0.4 - level) / 0.08) - gmin * 1000 * level
+        if config["bend"]:
+            array -= gmin ** 2 * 1e17
+        footer = config["scale"] * 3e-12 * math.exp((level - 0.4) / 0.08)
+        print(f"vfooter#branch = {{footer:.10e}}")
+        print(f"vhold#branch = {{array - footer:.10e}}")
+        for column in range(16):
+            for row in range(16):
+                if column < 15:
+                    path = f"xcol{{column}}.xcell{{row}}"
+                else:
+                    path = "xswept" if row == 15 else f"xrow{{row}}"
+                high = (column + row) % 2 == 1
+                if column == 3 and row == 5 and any(abs(level - v) < 1e-9 for v in config["flip"]):
+                    high = not high
+                if path in config["missing"]:
+                    continue
+                print(f"{{path}}.q = {{vdd - 0.1 if high else level:.10e}}")
+                print(f"{{path}}.qb = {{level if high else vdd - 0.1:.10e}}")
+        sys.stdout.flush()
+    elif line == "quit":
+        sys.exit(0)
 """
 
-GMIN = ("1e-15", "1e-14", "1e-13")
 
-
-def fake_environment(tmp_path, monkeypatch, coarse=None, fine=None,
-                     log="No. of Data Rows : 7", status=0):
-    """coarse and fine map a gmin to a case file, good_coarse_GMIN.txt and good_fine_GMIN.txt
-    where not given."""
-    files = []
-    for gmin in GMIN[:2]:
-        files.append(((coarse or {}).get(gmin, f"good_coarse_{gmin}.txt"),
-                      f"hold_array_coarse_{gmin}.txt"))
-    for gmin in GMIN:
-        files.append(((fine or {}).get(gmin, f"good_fine_{gmin}.txt"),
-                      f"hold_array_fine_{gmin}.txt"))
+def fake_environment(tmp_path, monkeypatch, log="No. of Data Rows : 1", status=0, bend=False,
+                     flip=(), scale=1.0, missing=(), exit_at_op=False):
+    config = dict(cases=str(CASES / "hold"), status=status, vdd=1.62, log=log, bend=bend,
+                  flip=list(flip), scale=scale, missing=list(missing), exit_at_op=exit_at_op)
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, log=log, files=files,
-                                        bench=str(CASES / "hold_bench"),
-                                        cases=str(CASES / "hold"), status=status))
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, config=config))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     run = tmp_path / "run"
     run.mkdir()
@@ -66,13 +95,14 @@ def fake_environment(tmp_path, monkeypatch, coarse=None, fine=None,
     return run
 
 
-def working_gmin_root(root=0.4, junctions=1000.0, slope=0.08):
-    """Crossing of the case's current at gmin 1e-15, by bisection on the closed form."""
+def working_gmin_root():
+    """Level where the fake's net current at gmin 1e-15 falls through zero, by bisection."""
     lo, hi = 0.3, 0.5
     for _ in range(60):
         mid = (lo + hi) / 2
-        current = 3e-12 * (np.exp((root - mid) / slope) - 1) - 1e-15 * junctions * mid
-        lo, hi = (mid, hi) if current > 0 else (lo, mid)
+        net = (3e-12 * (math.exp((0.4 - mid) / 0.08) - math.exp((mid - 0.4) / 0.08))
+               - 1e-15 * 1000 * mid)
+        lo, hi = (mid, hi) if net > 0 else (lo, mid)
     return lo
 
 
@@ -88,95 +118,69 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     # the lower of the Q and QB held curves of tests/cases/hold, as in test_ncurve
     assert figures["svnm_mv"] == pytest.approx(724.0, abs=1.0)
     assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
-    # the fine sweeps taken to zero gmin, which the linear gmin current of the cases gives exactly;
-    # the level at gmin 1e-15 comes from the coarse sweep, linear between its 40 mV points
-    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.3)
-    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=3)
-    assert figures["vgnd_gmin_check_mv"] == pytest.approx(0.0, abs=0.1)
+    # the currents taken to zero gmin, which the linear gmin current of the fake gives exactly
+    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.1)
+    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=0.5)
+    assert figures["vgnd_gmin_check_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["cell_voltage_v"] == pytest.approx(1.22, abs=1e-3)
-    assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.4, abs=1e-3)
+    assert figures["weakest_split_v"] == pytest.approx(1.52 - 0.4, abs=2e-3)
     assert figures["dropped_points"] == 0
+    assert 2 <= figures["array_trials"] <= settle.MAX_TRIALS
     assert "vgnd_settled_v" not in figures
     # the cell deck holds VGND at the array's level and both decks run at the corner's supply
-    assert float((run / "level.txt").read_text()) == pytest.approx(0.4, abs=3e-4)
+    assert float((run / "level.txt").read_text()) == pytest.approx(0.4, abs=1e-4)
     assert ".param vdd=1.62" in (run / "hold_cell.sp").read_text()
     assert ".param vdd=1.62" in (run / "hold_array.sp").read_text()
 
 
-OUTSIDE = {gmin: f"outside_fine_{gmin}.txt" for gmin in GMIN}
+@pytest.mark.parametrize("scale", [0.5, 4.0])
+def test_clamp_strength_moves_the_level(tmp_path, monkeypatch, capsys, scale):
+    # a footer current scale times the array's at 0.4 V meets it 40 mV ln(scale) lower
+    fake_environment(tmp_path, monkeypatch, scale=scale)
+    assert hold.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0 - 40.0 * math.log(scale), abs=0.1)
 
 
-@pytest.mark.parametrize("coarse, fine, says", [
-    ({}, {"1e-13": "bent_fine_1e-13.txt"}, "differs by"),
-    ({}, OUTSIDE, "does not cross zero"),
-    ({gmin: f"beyond_coarse_{gmin}.txt" for gmin in GMIN[:2]}, {}, "does not cross zero"),
-    ({gmin: f"twice_coarse_{gmin}.txt" for gmin in GMIN[:2]}, {}, "one downward zero"),
-    ({"1e-15": "dropped_at_crossing_coarse_1e-15.txt"}, {}, "points dropped"),
-    ({}, {"1e-15": "dropped_at_crossing_fine_1e-15.txt"}, "in its state"),
-    ({}, {"1e-14": ""}, "no such file"),
-    ({"1e-14": ""}, {}, "no such file"),
+def test_trial_off_its_state_is_dropped(tmp_path, monkeypatch, capsys):
+    fake_environment(tmp_path, monkeypatch, flip=[settle.START])
+    assert hold.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["dropped_points"] == 1
+    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.1)
+
+
+@pytest.mark.parametrize("options, says", [
+    (dict(bend=True), "differs by"),
+    (dict(log="Error: bad type given for option gmin --"), "bad type"),
+    (dict(exit_at_op=True), "ngspice exited"),
+    (dict(missing=["xcol7.xcell2"]), "no operating point value for xcol7.xcell2.q"),
+    (dict(status=1), "exited with 1"),
 ])
-def test_bad_array_sweep_fails(tmp_path, monkeypatch, capsys, coarse, fine, says):
-    fake_environment(tmp_path, monkeypatch, coarse=coarse, fine=fine)
+def test_bad_array_run_fails(tmp_path, monkeypatch, capsys, options, says):
+    fake_environment(tmp_path, monkeypatch, **options)
     assert hold.main([]) == 1
     out = capsys.readouterr()
     assert says in out.err
     assert "svnm_mv" not in out.out
 
 
-def test_fine_sweep_off_the_bracket_fails(tmp_path):
-    # a fine sweep that does not span the coarse crossing: the coarse file's own crossing at
-    # 0.3913 V lies outside a fine sweep built from 0.40 V upwards
-    for gmin in GMIN[:2]:
-        (tmp_path / f"hold_array_coarse_{gmin}.txt").write_text(
-            (CASES / "hold_bench" / f"good_coarse_{gmin}.txt").read_text())
-    lines = []
-    for k in range(6):
-        v = 0.36 + 0.004 * k
-        lines.append(f" {v:.6e}  {3e-12 * (0.25 - k * 0.1):.6e}  {v:.6e}  1.0")
-    for gmin in GMIN:
-        (tmp_path / f"hold_array_fine_{gmin}.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(hold.HoldError, match="does not span"):
-        hold.array_figures(tmp_path, 1.62)
-
-
-def test_point_off_its_state_is_dropped(tmp_path, monkeypatch, capsys):
-    fake_environment(tmp_path, monkeypatch, coarse={"1e-15": "flipped_coarse_1e-15.txt"})
-    assert hold.main([]) == 0
-    figures = printed(capsys.readouterr().out)
-    assert figures["dropped_points"] == 1
-    assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.3)
-    assert figures["weakest_split_v"] == pytest.approx(1.62 - 1.5 * 0.4, abs=1e-3)
-
-
-def test_garbled_sweep_fails(tmp_path):
-    text = (CASES / "hold_bench" / "good_coarse_1e-15.txt").read_text().splitlines()
-    text[7] = text[7].replace("e-", "x-", 1)
-    (tmp_path / "hold_array_coarse_1e-15.txt").write_text("\n".join(text) + "\n")
-    (tmp_path / "hold_array_coarse_1e-14.txt").write_text(
-        (CASES / "hold_bench" / "good_coarse_1e-14.txt").read_text())
-    for gmin in GMIN:
-        (tmp_path / f"hold_array_fine_{gmin}.txt").write_text(
-            (CASES / "hold_bench" / f"good_fine_{gmin}.txt").read_text())
-    with pytest.raises(hold.wrdata.WrdataError):
-        hold.array_figures(tmp_path, 1.62)
-
-
-def test_error_line_fails(tmp_path, monkeypatch, capsys):
-    fake_environment(tmp_path, monkeypatch, log="Error: bad type given for option gmin --")
-    assert hold.main([]) == 1
-    assert "bad type" in capsys.readouterr().err
-
-
-def test_ngspice_failure_fails(tmp_path, monkeypatch, capsys):
-    fake_environment(tmp_path, monkeypatch, status=1)
-    assert hold.main([]) == 1
-    assert "exited with 1" in capsys.readouterr().err
-
-
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert hold.main([]) == 2
+
+
+@pytest.mark.parametrize("flipped, expected", [(None, 1.2), ("xcol4.xcell9", -1.4)])
+def test_weakest_split_signs_the_checkerboard(flipped, expected):
+    values = {}
+    for path, column, row in hold.CELLS:
+        high = (column + row) % 2 == 1
+        if path == flipped:
+            high = not high
+        values[f"{path}.q"], values[f"{path}.qb"] = (1.7, 0.3) if high else (0.3, 1.7)
+    values["xswept.q"] = 0.5
+    # the swept cell (column 15, row 15) stores 0: its split is QB - Q
+    assert hold.weakest_split(values) == pytest.approx(expected, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
