@@ -1,8 +1,7 @@
 """Decoder row selection: which word lines rise in each address slot.
 
-Slot k of the bench holds address k. The first half of the slot is its write phase, in which WLk
-must rise above VDD/2 and no other WL or WRL may, and the second half its read phase, in which
-the same holds for WRLk.
+Slot k of the bench holds address k. The slot is split where its read phase begins. Before that,
+WLk must rise above VDD/2 and no other WL or WRL may, and after it the same holds for WRLk.
 """
 
 import argparse
@@ -56,8 +55,13 @@ def raised_lines(time, lines, start, end, level):
     return [name for name, value in lines.items() if value[inside].max() > level]
 
 
-def select(time, word_lines, read_lines, slot, vdd):
-    """Return one Phase for each half slot, write then read, address 0 first."""
+def select(time, word_lines, read_lines, slot, read_from, vdd):
+    """Return one Phase for each part of a slot, write then read, address 0 first.
+
+    read_from is where the read part begins within a slot.
+    """
+    if not 0 < read_from < slot:
+        raise RowSelectError(f"read phase at {read_from:g} s is outside the {slot:g} s slot")
     if len(word_lines) != len(read_lines):
         raise RowSelectError(f"{len(word_lines)} WL and {len(read_lines)} WRL waveforms")
     rows = len(word_lines)
@@ -71,19 +75,19 @@ def select(time, word_lines, read_lines, slot, vdd):
     phases = []
     for address in range(rows):
         start = time[0] + address * slot
-        middle = start + slot / 2
+        middle = start + read_from
         end = start + slot if address < rows - 1 else np.inf
         phases.append(Phase(address, "WL", raised_lines(time, lines, start, middle, half)))
         phases.append(Phase(address, "WRL", raised_lines(time, lines, middle, end, half)))
     return phases
 
 
-def measure(word_path, read_path, rows, slot, vdd):
+def measure(word_path, read_path, rows, slot, read_from, vdd):
     time, word_lines = wrdata.read_waves(word_path, rows)
     read_time, read_lines = wrdata.read_waves(read_path, rows)
     if not np.array_equal(time, read_time):
         raise RowSelectError(f"{word_path} and {read_path} have different time axes")
-    return select(time, word_lines, read_lines, slot, vdd)
+    return select(time, word_lines, read_lines, slot, read_from, vdd)
 
 
 def main(argv=None):
@@ -93,6 +97,8 @@ def main(argv=None):
                         "relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("read_lines", help="wrdata file: t v(WRL0) t v(WRL1) ...")
     parser.add_argument("--slot", required=True, help="length of one address slot (10n)")
+    parser.add_argument("--read-from", required=True,
+                        help="where the read phase begins within a slot (6n)")
     parser.add_argument("--rows", type=int, required=True, help="rows, and so address slots")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
@@ -103,9 +109,10 @@ def main(argv=None):
         slot = parse_time(args.slot)
         if slot <= 0:
             raise RowSelectError(f"bad slot {args.slot!r}")
+        read_from = parse_time(args.read_from)
         vdd = wrdata.supply(args.vdd)
         phases = measure(wrdata.run_path(args.word_lines), wrdata.run_path(args.read_lines),
-                         args.rows, slot, vdd)
+                         args.rows, slot, read_from, vdd)
     except (ValueError, wrdata.WrdataError) as error:
         print(f"rowselect: {error}", file=sys.stderr)
         return 1

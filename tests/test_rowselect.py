@@ -12,7 +12,8 @@ ROWS = CASES / "rowselect"
 
 
 def phases(name, vdd=1.8):
-    return rowselect.measure(ROWS / f"{name}_wl.txt", ROWS / f"{name}_wrl.txt", 16, 10e-9, vdd)
+    return rowselect.measure(ROWS / f"{name}_wl.txt", ROWS / f"{name}_wrl.txt",
+                             16, 10e-9, 6e-9, vdd)
 
 
 def counts(found):
@@ -62,8 +63,16 @@ def test_level_follows_supply():
 
 def test_word_and_read_files_swapped():
     found = rowselect.measure(ROWS / "all_right_wrl.txt", ROWS / "all_right_wl.txt",
-                              16, 10e-9, 1.8)
+                              16, 10e-9, 6e-9, 1.8)
     assert counts(found) == (0, 32)
+
+
+def test_split_follows_read_phase():
+    # split at 2 ns, each write pulse at 2.5 ns lands in the read part beside its WRL
+    found = rowselect.measure(ROWS / "all_right_wl.txt", ROWS / "all_right_wrl.txt",
+                              16, 10e-9, 2e-9, 1.8)
+    assert counts(found) == (0, 16)
+    assert wrong_phases(found)[4, "WRL"] == ["WL4", "WRL4"]
 
 
 def test_short_waveform_fails():
@@ -75,16 +84,17 @@ def test_slot_count_must_match_rows():
     time, word_lines = wrdata.read_waves(ROWS / "all_right_wl.txt", 16)
     _, read_lines = wrdata.read_waves(ROWS / "all_right_wrl.txt", 16)
     with pytest.raises(rowselect.RowSelectError, match="16 address slots for 15 rows"):
-        rowselect.select(time, word_lines[:15], read_lines[:15], 10e-9, 1.8)
+        rowselect.select(time, word_lines[:15], read_lines[:15], 10e-9, 6e-9, 1.8)
     with pytest.raises(rowselect.RowSelectError, match="whole number"):
-        rowselect.select(time, word_lines, read_lines, 7e-9, 1.8)
+        rowselect.select(time, word_lines, read_lines, 7e-9, 3e-9, 1.8)
     with pytest.raises(rowselect.RowSelectError, match="16 WL and 15 WRL"):
-        rowselect.select(time, word_lines, read_lines[:15], 10e-9, 1.8)
+        rowselect.select(time, word_lines, read_lines[:15], 10e-9, 6e-9, 1.8)
 
 
 def test_wrong_line_count_fails():
     with pytest.raises(wrdata.WrdataError, match="expected 15"):
-        rowselect.measure(ROWS / "all_right_wl.txt", ROWS / "all_right_wrl.txt", 15, 10e-9, 1.8)
+        rowselect.measure(ROWS / "all_right_wl.txt", ROWS / "all_right_wrl.txt",
+                          15, 10e-9, 6e-9, 1.8)
 
 
 def test_different_time_axes_fail(tmp_path):
@@ -93,7 +103,7 @@ def test_different_time_axes_fail(tmp_path):
     np.savetxt(tmp_path / "shifted_wrl.txt", data)
     with pytest.raises(rowselect.RowSelectError, match="different time axes"):
         rowselect.measure(ROWS / "all_right_wl.txt", tmp_path / "shifted_wrl.txt",
-                          16, 10e-9, 1.8)
+                          16, 10e-9, 6e-9, 1.8)
 
 
 def run(*args, env=None):
@@ -104,7 +114,7 @@ def run(*args, env=None):
 
 def test_command_prints_figures():
     result = run(ROWS / "row15_on_row14_wl.txt", ROWS / "row15_on_row14_wrl.txt",
-                 "--slot", "10n", "--rows", "16", "--vdd", "1.8")
+                 "--slot", "10n", "--read-from", "6n", "--rows", "16", "--vdd", "1.8")
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["rows_selected_correctly = 28",
                                           "wrong_lines_raised = 2", "own_lines_missed = 2"]
@@ -115,7 +125,8 @@ def test_command_reads_run_folder_and_supply(tmp_path):
     for kind in ("wl", "wrl"):
         (tmp_path / f"{kind}.txt").write_text((ROWS / f"all_right_{kind}.txt").read_text())
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    result = run("wl.txt", "wrl.txt", "--slot", "10n", "--rows", "16", env=env)
+    result = run("wl.txt", "wrl.txt", "--slot", "10n", "--read-from", "6n", "--rows", "16",
+                 env=env)
     assert result.returncode == 0
     assert result.stdout.splitlines()[0] == "rows_selected_correctly = 32"
 
@@ -130,16 +141,18 @@ def test_command_reads_run_folder_and_supply(tmp_path):
     (ROWS / "short_wl.txt", ROWS / "short_wrl.txt"),
 ])
 def test_command_fails_on_bad_input(word, read):
-    result = run(word, read, "--slot", "10n", "--rows", "16", "--vdd", "1.8")
+    result = run(word, read, "--slot", "10n", "--read-from", "6n", "--rows", "16", "--vdd", "1.8")
     assert result.returncode != 0
     assert "= " not in result.stdout
 
 
 @pytest.mark.parametrize("options", [
-    ["--slot", "10q", "--rows", "16", "--vdd", "1.8"],
-    ["--slot", "0", "--rows", "16", "--vdd", "1.8"],
-    ["--slot", "10n", "--rows", "0", "--vdd", "1.8"],
-    ["--slot", "10n", "--rows", "16", "--vdd", "-1"],
+    ["--slot", "10q", "--read-from", "6n", "--rows", "16", "--vdd", "1.8"],
+    ["--slot", "0", "--read-from", "6n", "--rows", "16", "--vdd", "1.8"],
+    ["--slot", "10n", "--read-from", "6n", "--rows", "0", "--vdd", "1.8"],
+    ["--slot", "10n", "--read-from", "6n", "--rows", "16", "--vdd", "-1"],
+    ["--slot", "10n", "--read-from", "10n", "--rows", "16", "--vdd", "1.8"],
+    ["--slot", "10n", "--read-from", "0", "--rows", "16", "--vdd", "1.8"],
 ])
 def test_command_fails_on_bad_options(options):
     result = run(ROWS / "all_right_wl.txt", ROWS / "all_right_wrl.txt", *options)
@@ -149,5 +162,5 @@ def test_command_fails_on_bad_options(options):
 
 def test_command_fails_without_supply():
     result = run(ROWS / "all_right_wl.txt", ROWS / "all_right_wrl.txt", "--slot", "10n",
-                 "--rows", "16", env={"PATH": "/usr/bin:/bin"})
+                 "--read-from", "6n", "--rows", "16", env={"PATH": "/usr/bin:/bin"})
     assert result.returncode != 0
