@@ -49,6 +49,11 @@ MIN_SWEEP_POINTS = 5
 # the points on either side of a crossing may be this many steps apart after dropped points
 MAX_GAP = 3
 
+# A trial whose weakest cell is split by more than the cell voltage VDD - VGND, with this much to
+# spare for the drop across the 2 ohm supply resistors, is no solution at the held level (V). It
+# is dropped too, as the wake bench drops such sweep points.
+SPLIT_SLACK = 0.01
+
 # an operating point that ngspice reached only through its transient fallback
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
@@ -143,9 +148,10 @@ def weakest_split(values):
 class ArrayDeck:
     """The array deck in pipe mode: operating points at a held VGND and a given gmin."""
 
-    def __init__(self, session, target=0.0):
+    def __init__(self, session, target=0.0, vdd=None):
         self.session = session
         self.target = target
+        self.vdd = vdd
         self.points = {}
         self.dropped = 0
 
@@ -175,7 +181,8 @@ class ArrayDeck:
         """A settle.Trial at level: both currents taken from the two lower values of gmin to the
         target gmin, zero unless given."""
         solved = [self.solve(level, gmin) for gmin in GMIN[:2]]
-        kept = all(split >= MIN_SPLIT and not fallback for _, _, split, fallback in solved)
+        most = float("inf") if self.vdd is None else self.vdd - level + SPLIT_SLACK
+        kept = all(MIN_SPLIT <= split <= most and not fallback for _, _, split, fallback in solved)
         if not kept:
             self.dropped += 1
         array = float(at_gmin([point[0] for point in solved], GMIN[:2], self.target))
@@ -208,12 +215,6 @@ def array_figures(deck, vdd):
                         f"{GMIN[1]:g} and from all three values differs by "
                         f"{1e3 * shift:.2f} mV, at least {1e3 * MAX_GMIN_SHIFT:.0f} mV")
 
-    def working(trial):
-        array, footer, _, _ = deck.points[trial.level, GMIN[0]]
-        return settle.Trial(trial.level, array, footer)
-
-    at_working = settle.crossing(working(lower), working(upper))
-
     splits = {trial.level: min(deck.points[trial.level, gmin][2] for gmin in GMIN[:2])
               for trial in trials if trial.kept}
     weakest = min([split for trial_level, split in splits.items() if trial_level <= level]
@@ -222,7 +223,6 @@ def array_figures(deck, vdd):
     return {
         "vgnd_settled_v": level,
         "vgnd_sleep_mv": 1e3 * level,
-        "vgnd_working_gmin_mv": 1e3 * at_working,
         "vgnd_gmin_check_mv": 1e3 * shift,
         "cell_voltage_v": vdd - level,
         "weakest_split_v": weakest,
@@ -295,7 +295,7 @@ def main(argv=None):
         params = {"vdd": vdd}
         (folder / "hold_array.sp").write_text(deck_text(args.array, header, netlist, params))
         with spicepipe.Session(folder / "hold_array.sp", folder / "hold_array.log") as session:
-            array = array_figures(ArrayDeck(session), vdd)
+            array = array_figures(ArrayDeck(session, vdd=vdd), vdd)
         params["vgnd_hold"] = array["vgnd_settled_v"]
         log = run_deck(folder, "hold_cell", deck_text(args.cell, header, netlist, params))
         check_log(log, "hold_cell")

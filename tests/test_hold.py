@@ -14,10 +14,10 @@ ROOT = Path(__file__).parent.parent
 
 # A stand-in for ngspice. In pipe mode (the array deck) it answers the commands that bocrin.hold
 # sends, with the array's current at zero gmin 3 pA (exp((0.4 - V) / 80 mV)) and the footer's
-# 3 pA exp((V - 0.4) / 80 mV), so that the settled level is 0.4 V; gmin adds gmin times 1000
-# junctions times V out of the array and, with bend set, gmin squared times 1e15 more. A cell
-# at column 3, row 5 flips at the levels listed in flip. Every command is echoed as ngspice
-# does. In batch mode (the cell deck) it copies the held curves of tests/cases/hold and records
+# 3 pA exp((V - 0.4) / 80 mV) times scale, so that the settled level is 0.4 V at scale 1; gmin
+# adds gmin times 1000 junctions times V out of the array and, with bend set, gmin squared times
+# 1e17 more. A cell at column 3, row 5 flips at the levels listed in flip, and every cell's low
+# node sits at -0.5 V at the levels listed in split. Every command is echoed as ngspice does. In batch mode (the cell deck) it copies the held curves of tests/cases/hold and records
 # the level that it was given.
 FAKE_NGSPICE = """#!{python}
 import math, re, shutil, sys
@@ -65,8 +65,11 @@ for line in sys.stdin:
                     high = not high
                 if path in config["missing"]:
                     continue
-                print(f"{{path}}.q = {{vdd - 0.1 if high else level:.10e}}")
-                print(f"{{path}}.qb = {{level if high else vdd - 0.1:.10e}}")
+                low_node = level
+                if any(abs(level - v) < 1e-9 for v in config["split"]):
+                    low_node = -0.5
+                print(f"{{path}}.q = {{vdd - 0.1 if high else low_node:.10e}}")
+                print(f"{{path}}.qb = {{low_node if high else vdd - 0.1:.10e}}")
         sys.stdout.flush()
     elif line == "quit":
         sys.exit(0)
@@ -74,9 +77,10 @@ for line in sys.stdin:
 
 
 def fake_environment(tmp_path, monkeypatch, log="No. of Data Rows : 1", status=0, bend=False,
-                     flip=(), scale=1.0, missing=(), exit_at_op=False):
+                     flip=(), scale=1.0, missing=(), exit_at_op=False, split=()):
     config = dict(cases=str(CASES / "hold"), status=status, vdd=1.62, log=log, bend=bend,
-                  flip=list(flip), scale=scale, missing=list(missing), exit_at_op=exit_at_op)
+                  flip=list(flip), scale=scale, missing=list(missing), exit_at_op=exit_at_op,
+                  split=list(split))
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "ngspice"
@@ -95,17 +99,6 @@ def fake_environment(tmp_path, monkeypatch, log="No. of Data Rows : 1", status=0
     return run
 
 
-def working_gmin_root():
-    """Level where the fake's net current at gmin 1e-15 falls through zero, by bisection."""
-    lo, hi = 0.3, 0.5
-    for _ in range(60):
-        mid = (lo + hi) / 2
-        net = (3e-12 * (math.exp((0.4 - mid) / 0.08) - math.exp((mid - 0.4) / 0.08))
-               - 1e-15 * 1000 * mid)
-        lo, hi = (mid, hi) if net > 0 else (lo, mid)
-    return lo
-
-
 def printed(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1])
             for line in text.splitlines() if " = " in line}
@@ -120,7 +113,6 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
     # the currents taken to zero gmin, which the linear gmin current of the fake gives exactly
     assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.1)
-    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=0.5)
     assert figures["vgnd_gmin_check_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["cell_voltage_v"] == pytest.approx(1.22, abs=1e-3)
     assert figures["weakest_split_v"] == pytest.approx(1.52 - 0.4, abs=2e-3)
@@ -142,8 +134,11 @@ def test_clamp_strength_moves_the_level(tmp_path, monkeypatch, capsys, scale):
     assert figures["vgnd_sleep_mv"] == pytest.approx(400.0 - 40.0 * math.log(scale), abs=0.1)
 
 
-def test_trial_off_its_state_is_dropped(tmp_path, monkeypatch, capsys):
-    fake_environment(tmp_path, monkeypatch, flip=[settle.START])
+@pytest.mark.parametrize("fault", ["flip", "split"])
+def test_trial_off_its_state_is_dropped(tmp_path, monkeypatch, capsys, fault):
+    # a cell flipped, or every cell split past the cell voltage, as a fallback operating point
+    # can leave them
+    fake_environment(tmp_path, monkeypatch, **{fault: [settle.START]})
     assert hold.main([]) == 0
     figures = printed(capsys.readouterr().out)
     assert figures["dropped_points"] == 1

@@ -60,7 +60,9 @@ mismatch samples where the row asks for them.
 | column_bounce_margin (drawn column) | at least 150 mV, mean minus 3 sigma | 596.9 mV | tt, 24 samples | |
 | column_timer_ratio (own row) | at least 1.5 | 4.19 | tt, worst of 24 samples | |
 
-The column configuration draws its mismatch samples at tt. A run of the column bench with 24
+The column configuration runs its 24 mismatch samples at the typical corner only, and the
+macro's bounce_margin row holds the same margin at every corner with this column extracted as
+the macro's column 15. A run of the column bench with 24
 samples at fs_hot, where the read stack is slowest against the timer, gave 450.7 mV and a timer
 ratio of 4.10 (`signoff sim signoff/column.toml column_bounce --corner fs_hot --samples 24`,
 commit 3fd8cfb). The column bench stands for the other 15 columns with one schematic column that
