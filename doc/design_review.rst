@@ -156,8 +156,9 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - medium
      - The CPU budget left out read-path mismatch on the whole macro and the model load of every run.
      - Read-path mismatch runs on a one-column deck; the model load is budgeted.
-     - .ci/run prints its wall time (at most 120 minutes, aimed at 30).
-     - Exists. The CI run of 2026-12-25 took 47 minutes on a clean clone.
+     - .ci/run prints its wall time (at most 120 minutes, aimed at 30); the CPU minutes and peak
+       memory of each bench stand in the section on CI time below.
+     - Exists. See the section on CI time below for the run that it names.
    * - S1
      - high
      - A user that registers EN samples READY high at the edge where the sequencer drops it, so the
@@ -268,3 +269,23 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - column configuration, its lock check and its [[fault]].
      - Exists. The planted fault leaves out the mcon that joins the read stacks to BRL, and LVS
        catches it (port BRL lacks 16 nfet_01v8 source/drain).
+   * - Q2
+     - medium
+     - A secant or Brent search on the hold bench's held current falls back to bisection, because
+       that current is close to exponential in VGND, so the search would need 14 or more
+       whole-array points a sample.
+     - The search runs on the logarithm of the array's current over the footer's, which is close to
+       a straight line in the level, with a secant through the two trials nearest the root and a
+       quadratic through three once it has them (``bocrin/settle.py``).
+     - hold_ncurve at every corner and sample; the CPU table and the comparison with the swept
+       bench below.
+     - Exists. See the section on CI time below.
+   * - Q4
+     - medium
+     - Seven whole-macro runs of 2.8 to 3.5 GB each, with the column job beside them, come close to
+       the 23 GB of a machine with no swap, and a run killed by the kernel fails its row.
+     - Peak memory by bench in the CPU table, and the number of whole-macro runs at once capped
+       by memory where the table shows a risk.
+     - Peak memory of every bench in the CI run named below, polled from the kernel's record of
+       each ngspice process.
+     - Exists. See the section on CI time below.

@@ -533,3 +533,28 @@ cell split by the full 1.62 V and almost no current, which no solution at that l
 and the post script had kept it. It now drops, and counts in vgnd_sweep_dropped, every point
 whose weakest split exceeds the cell voltage by more than 10 mV (1 point at ss_cold, no change to
 the settled level).
+
+Hold bench's array deck: where the time went
+---------------------------------------------
+
+Seen in the hold bench: a sample took 145 to 265 s of CPU time, nearly all of it in five DC
+sweeps of the 256-cell array deck (56 points, about 32 Newton iterations a point at about 0.1 s
+an iteration, most of it loading the 2,048 mismatched devices).
+
+Cause: the settled level was found by sweeping, so most points lay far from it, and each point
+was solved at two or three values of gmin.
+
+Fix: the array deck runs in ngspice's pipe mode and a root search places each held level from
+the last (``bocrin/settle.py``): the log of the array's current over the footer's is nearly
+straight in the level, so three to six trials of two operating points each, and one more at
+gmin 1e-13 for the curvature check, find the level. A sample took 33 to 73 s (single runs at
+each corner, seed 1, on a loaded machine). Tolerances do not cut the iterations: one operating
+point at a held 332 mV at tt took 32 iterations at the default options, 33 with reltol 1e-4, 32
+with vntol 1e-5 or 1e-4 and with itl1 20, and 33 with abstol 1e-13, so the count comes from the
+nodeset phases of the operating point, not from the convergence test. A second operating point
+at a new gmin or level does not start from the last solution, so the second gmin of each trial
+costs as much as the first. Tighter tolerances do worse at ss_cold: with reltol 1e-4 every
+operating point at held levels of 440, 450 and 460 mV fell into dynamic gmin stepping, which
+drops the nodesets, and came back with about 30 nA of crowbar current, and a DC sweep of the old
+deck with reltol 1e-5 and abstol 1e-15 did the same. The array deck keeps ngspice's default
+tolerances.
