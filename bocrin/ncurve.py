@@ -118,7 +118,7 @@ def _from_crossings(voltage, current, crossings, name):
     return Ncurve(va, vc, ve, float(between_ac.max()), float(between_ce.min()), vc_last)
 
 
-def write_trip(voltage, current, name="curve"):
+def write_trip(voltage, current, name="curve", step=None):
     """Return (WTV, WTI) in V and A of a curve taken with WL and both bitlines at VDD.
 
     A cell that keeps both states gives the crossings A, C and E, and the figures are those of
@@ -127,11 +127,43 @@ def write_trip(voltage, current, name="curve"):
     node is needed and we report WTV = WTI = 0. Q and QB see the same equilibria, so both sweeps
     of such a cell are monostable and the worst of the two is zero whichever state was lost.
     Any other count or order of crossings is an error.
+
+    With step given, the points that the figures come from must lie at most step apart: those
+    around each crossing and on either side of the lowest point between C and E.
     """
     curve = hold_curve(voltage, current, name)
     if curve is None:
         return 0.0, 0.0
+    if step is not None:
+        check_resolution(voltage, current, curve, step, name)
     return curve.wtv, curve.wti
+
+
+def check_resolution(voltage, current, curve, step, name):
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    limit = step * (1 + 1e-6)
+    outside = np.flatnonzero(np.abs(current) > HYSTERESIS_A)
+
+    # a crossing comes from the points between the last one outside the band below it and the
+    # first one outside the band above it
+    for crossing, _ in zero_crossings(voltage, current):
+        below = outside[voltage[outside] < crossing]
+        above = outside[voltage[outside] > crossing]
+        if not len(below) or not len(above):
+            raise NcurveError(f"{name}: crossing at {crossing:.4f} V lies at an end of the sweep")
+        span = voltage[below[-1]:above[0] + 1]
+        if np.diff(span).max() > limit:
+            raise NcurveError(f"{name}: crossing at {crossing:.4f} V lies between points "
+                              f"{np.diff(span).max() * 1e3:.1f} mV apart, at most "
+                              f"{step * 1e3:g} mV allowed")
+
+    between = np.flatnonzero((voltage > curve.vc_last) & (voltage < curve.ve))
+    lowest = between[np.argmin(current[between])]
+    if lowest == 0 or lowest == len(voltage) - 1 or \
+            max(voltage[lowest] - voltage[lowest - 1], voltage[lowest + 1] - voltage[lowest]) > limit:
+        raise NcurveError(f"{name}: lowest point between C and E, at {voltage[lowest]:.4f} V, "
+                          f"has no neighbours within {step * 1e3:g} mV")
 
 
 def hold_curve(voltage, current, name="curve"):
@@ -150,6 +182,13 @@ def hold_curve(voltage, current, name="curve"):
 def read_curve(path):
     voltage, current = wrdata.read(path, columns=2).T
     return voltage, current
+
+
+def read_refined(path):
+    """Read a sweep written as a coarse pass followed by fill-in windows, in voltage order."""
+    voltage, current = read_curve(path)
+    order = np.argsort(voltage, kind="stable")
+    return voltage[order], current[order]
 
 
 def load(path):
@@ -185,9 +224,9 @@ def hold_figures(folder, notes=None, modes=HOLD_MODES):
     }
 
 
-def write_figures(folder):
+def write_figures(folder, step=None):
     folder = Path(folder)
-    trips = [write_trip(*read_curve(path), name=str(path))
+    trips = [write_trip(*read_refined(path), name=str(path), step=step)
              for path in (folder / f"write_{node}.txt" for node in ("q", "qb"))]
     return {
         "wtv_mv": 1e3 * min(wtv for wtv, _ in trips),
@@ -201,7 +240,12 @@ def main(argv=None):
     parser.add_argument("mode", choices=("hold", "write"))
     parser.add_argument("folder", nargs="?", metavar="DIR",
                         help="folder of the bench files (default $SIGNOFF_DIR)")
+    parser.add_argument("--step", type=float, metavar="V",
+                        help="write: largest spacing allowed around the points that the "
+                             "figures come from")
     args = parser.parse_args(argv)
+    if args.step is not None and not args.step > 0:
+        parser.error("--step must be positive")
 
     if args.folder:
         folder = wrdata.run_path(args.folder)
@@ -212,7 +256,10 @@ def main(argv=None):
         return 2
     notes = []
     try:
-        figures = hold_figures(folder, notes) if args.mode == "hold" else write_figures(folder)
+        if args.mode == "hold":
+            figures = hold_figures(folder, notes)
+        else:
+            figures = write_figures(folder, args.step)
     except (NcurveError, wrdata.WrdataError) as error:
         print(f"ncurve: {error}", file=sys.stderr)
         return 1

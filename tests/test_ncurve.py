@@ -310,3 +310,106 @@ def test_five_crossings_with_the_sign_flipped_fail_on_direction():
     voltage, current = ncurve.read_curve(CASES / "ncurve" / "five_crossings.txt")
     with pytest.raises(ncurve.NcurveError, match="up, down, up"):
         ncurve.analyse(voltage, -current, "five")
+
+
+# The write bench sweeps on a 40 mV grid and fills in 5 mV points around the crossings, the
+# trough and low currents, one block after the other (tests/cases/write_refined/make.py).
+REFINED = CASES / "write_refined"
+STEP = 0.005
+
+
+def full_grid(node):
+    sys.path.insert(0, str(REFINED))
+    try:
+        import make
+    finally:
+        sys.path.remove(str(REFINED))
+    voltage = np.round(np.arange(-0.1, 1.9 + STEP / 2, STEP), 6)
+    return voltage, make.current(voltage, *make.CURVES[node])
+
+
+@pytest.mark.parametrize("node, wtv, wti", [("q", 895.0, 10.304), ("qb", 755.0, 15.048)])
+def test_refined_curve(node, wtv, wti):
+    voltage, current = ncurve.read_refined(REFINED / f"write_{node}.txt")
+    assert np.all(np.diff(voltage) > 0)
+    trip_v, trip_i = ncurve.write_trip(voltage, current, step=STEP)
+    assert 1e3 * trip_v == pytest.approx(wtv, abs=0.05)
+    assert 1e6 * trip_i == pytest.approx(wti, rel=UA)
+
+
+@pytest.mark.parametrize("node", ["q", "qb"])
+def test_refined_curve_matches_the_full_grid(node):
+    refined = ncurve.write_trip(*ncurve.read_refined(REFINED / f"write_{node}.txt"), step=STEP)
+    full = ncurve.write_trip(*full_grid(node), step=STEP)
+    assert refined == pytest.approx(full, rel=1e-12)
+
+
+def test_refined_rows_in_any_order(tmp_path):
+    rows = wrdata.read(REFINED / "write_q.txt", columns=2)
+    shuffled = rows[np.random.default_rng(7).permutation(len(rows))]
+    np.savetxt(tmp_path / "write_q.txt", shuffled, fmt="%.10e")
+    assert ncurve.write_trip(*ncurve.read_refined(tmp_path / "write_q.txt"), step=STEP) == \
+        ncurve.write_trip(*ncurve.read_refined(REFINED / "write_q.txt"), step=STEP)
+
+
+# WTV is worst on QB and WTI on Q, so each pick is made in both orders by renaming.
+@pytest.mark.parametrize("swap_nodes", [False, True])
+def test_refined_worst_picks(tmp_path, swap_nodes):
+    names = {"write_q.txt": "write_qb.txt", "write_qb.txt": "write_q.txt"} if swap_nodes else \
+        {"write_q.txt": "write_q.txt", "write_qb.txt": "write_qb.txt"}
+    copy_renamed(REFINED, tmp_path / "run", names)
+    figures = ncurve.write_figures(tmp_path / "run", step=STEP)
+    assert figures["wtv_mv"] == pytest.approx(755.0, abs=0.05)
+    assert figures["wti_ua"] == pytest.approx(10.304, rel=UA)
+
+
+def coarse_only(path, keep):
+    """The refined Q curve with the 5 mV points dropped wherever keep(voltage) is false."""
+    rows = wrdata.read(REFINED / "write_q.txt", columns=2)
+    on_coarse = np.isclose(np.round((rows[:, 0] + 0.1) / 0.04), (rows[:, 0] + 0.1) / 0.04)
+    np.savetxt(path, rows[on_coarse | keep(rows[:, 0])], fmt="%.10e")
+    return ncurve.read_refined(path)
+
+
+def test_crossing_between_coarse_points_fails(tmp_path):
+    voltage, current = coarse_only(tmp_path / "write_q.txt", lambda v: np.abs(v - 0.853) > 0.05)
+    with pytest.raises(ncurve.NcurveError, match="at 0.85.. V lies between points 40.0 mV apart"):
+        ncurve.write_trip(voltage, current, step=STEP)
+    assert ncurve.write_trip(voltage, current)[0] == pytest.approx(0.895, abs=0.01)
+
+
+def test_trough_between_coarse_points_fails(tmp_path):
+    voltage, current = coarse_only(tmp_path / "write_q.txt", lambda v: (v < 1.2) | (v > 1.5))
+    with pytest.raises(ncurve.NcurveError, match="lowest point .* no neighbours within 5 mV"):
+        ncurve.write_trip(voltage, current, step=STEP)
+
+
+def test_refined_duplicate_point_fails(tmp_path):
+    rows = wrdata.read(REFINED / "write_q.txt", columns=2)
+    np.savetxt(tmp_path / "write_q.txt", np.vstack([rows, rows[60:61]]), fmt="%.10e")
+    with pytest.raises(ncurve.NcurveError, match="not strictly increasing"):
+        ncurve.write_trip(*ncurve.read_refined(tmp_path / "write_q.txt"), step=STEP)
+
+
+def test_write_cli_with_step():
+    result = run_cli("write", str(REFINED), "--step", "0.005")
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["wtv_mv"] == pytest.approx(755.0, abs=0.05)
+    assert figures["wti_ua"] == pytest.approx(10.304, rel=UA)
+
+
+def test_write_cli_fails_on_a_coarse_crossing(tmp_path):
+    copy_renamed(REFINED, tmp_path / "run", {"write_qb.txt": "write_qb.txt"})
+    coarse_only(tmp_path / "run" / "write_q.txt", lambda v: np.abs(v - 1.748) > 0.05)
+    result = run_cli("write", str(tmp_path / "run"), "--step", "0.005")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "mV apart" in result.stderr
+
+
+@pytest.mark.parametrize("step", ["0", "-0.005", "five"])
+def test_write_cli_rejects_a_bad_step(step):
+    result = run_cli("write", str(REFINED), "--step", step)
+    assert result.returncode != 0
+    assert result.stdout == ""
