@@ -533,3 +533,33 @@ cell split by the full 1.62 V and almost no current, which no solution at that l
 and the post script had kept it. It now drops, and counts in vgnd_sweep_dropped, every point
 whose weakest split exceeds the cell voltage by more than 10 mV (1 point at ss_cold, no change to
 the settled level).
+
+Write N-curve bench solved a full operating point at every point
+----------------------------------------------------------------
+
+Seen with ``rusage all`` after each sweep of the write N-curve deck (tt, mismatch sample 1): the
+401 points of the Q sweep took 6,773 Newton iterations and 8.9 s, 7.2 s of it in matrix load. A
+window of points where nothing moves took the same 15 iterations a point as the first point.
+
+Cause: under the sign-off's ``ngbehavior=hsa``, ngspice solves each point of a DC sweep as a new
+operating point from its initial junction voltages, and does not start Newton from the point
+before. The mode is read at start-up, so ``set ngbehavior`` in the deck's control section
+changes nothing. Options that only steer Newton left the 15 iterations a point as they were:
+itl2 at 2, 6, 10 and 100, itl1 at 10 and 14, gminsteps, srcsteps, nobypass, rshunt=1e15, and
+vntol, abstol and reltol loosened tenfold (reltol 1e-2 saved 1 %). Noopiter quadrupled them.
+``.option klu`` keeps the iterations and cuts the matrix load time of an 81-point window from
+0.86 to 1.04 s to 0.50 to 0.73 s, with currents within 0.5 pA of Sparse's and crossings within
+0.002 uV.
+
+Fix: the deck takes KLU and sweeps each node on a 40 mV grid, then fills in the 5 mV points only
+in intervals that hold a sign change or a current minimum, or that touch a current below 1 uA,
+where a flat curve could cross zero twice between two coarse points. Every point lies on the
+5 mV grid of the full sweep, so the figures come from the same points as before. The post script
+sorts the blocks and fails a curve whose crossings or trough lie between points more than 5 mV
+apart. A sweep now has 92 to 169 points in place of 365 to 437.
+
+Both decks ran on the same corners and seeds (``signoff sim signoff/bocrin.toml write_ncurve
+--corner C --samples 4`` at all five corners, old deck at commit 9276906). Every one of the 20
+samples gave the same WTV and WTI to the printed digit, and so did sample 19 at ss_cold, the one
+with five crossings, run by hand from the same deck (748.431 mV). Sample 1 took 18.1 to 27.2 s of
+ngspice CPU time with the old deck and 3.4 to 7.3 s with the new one, at a peak of 143 MiB in both.
