@@ -561,5 +561,6 @@ apart. A sweep now has 92 to 169 points in place of 365 to 437.
 Both decks ran on the same corners and seeds (``signoff sim signoff/bocrin.toml write_ncurve
 --corner C --samples 4`` at all five corners, old deck at commit 9276906). Every one of the 20
 samples gave the same WTV and WTI to the printed digit, and so did sample 19 at ss_cold, the one
-with five crossings, run by hand from the same deck (748.431 mV). Sample 1 took 18.1 to 27.2 s of
-ngspice CPU time with the old deck and 3.4 to 7.3 s with the new one, at a peak of 143 MiB in both.
+with five crossings, run by hand from the same deck (748.431 mV). Rerun one at a time from their
+run folders, the 20 runs took 13.2 to 39.0 s of ngspice CPU time (23.7 s on average) with the old
+deck and 2.5 to 7.7 s (4.7 s) with the new one (commit 517282a). Both peak at 143 MiB.
