@@ -589,3 +589,21 @@ samples gave the same WTV and WTI to the printed digit, and so did sample 19 at 
 with five crossings, run by hand from the same deck (748.431 mV). Rerun one at a time from their
 run folders, the 20 runs took 13.2 to 39.0 s of ngspice CPU time (23.7 s on average) with the old
 deck and 2.5 to 7.7 s (4.7 s) with the new one (commit 517282a). Both peak at 143 MiB.
+
+Column bench's bounced read became a write at ss_cold
+-----------------------------------------------------
+
+Seen in a nominal run of the column bench at ss_cold (``signoff sim signoff/column.toml
+column_bounce --corner ss_cold --samples 0``, commit 9276906): no STROBE edge in the read of 1
+at 70 ns, the first read under the bounce, so the margin post script failed. The other four
+corners gave figures.
+
+Cause: at that edge VDD sits 150 mV low and ground 150 mV high, and at -40 C on the slow
+corner the input latches close late. LAT fell 0.7 ns after CLK, while the bench moves WE and D
+0.5 ns after the edge for the write that follows, so the latch took WE high and the read
+phase turned into a write of row 15 (RPH rose for 0.3 ns, then WPH and WL15 rose). A rerun of
+the same deck with the control nets saved showed the sequence.
+
+Fix: none yet. The input hold time is the control block's, and the hold time that the macro
+can promise is still to be set. The column rows run at tt only, so CI does not see this case,
+and it stands in ``signoff/pending``.
