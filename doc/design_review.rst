@@ -5,8 +5,9 @@ The plan of the macro was checked before any circuit was drawn, by reading it an
 concrete cases through it by hand: headroom and timing at the worst corner with real loads, the
 order of the control edges, the sleep and wake sequence, and the CPU time of the longest run.
 Nothing was simulated for it. Each fault below came with a failing case, and the plan was changed
-before design started. A second pass over the plan and the specification added S1 and S2, and a
-review of the first landing of the whole macro added L1 to L3 and P4.
+before design started. A second pass over the plan and the specification added S1 and S2, a
+review of the first landing of the whole macro added L1 to L3 and P4, and a review of the CI
+time added Q2 and Q4.
 
 The last column says whether the test or run exists in this repository and what it showed in the
 sign-off run named in the README. "Pending" means that the case is on ``signoff/pending``.
@@ -289,3 +290,227 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - Peak memory of every bench in the CI run named below, polled from the kernel's record of
        each ngspice process.
      - Exists. See the section on CI time below.
+
+
+CI time
+=======
+
+Where the time goes
+-------------------
+
+CI runs the two configurations side by side: the macro on seven cores and the drawn column on the
+eighth. The table gives the CPU minutes of each bench, summed over its runs, and the peak resident
+memory of one of its ngspice runs. "Before" is a run of commit 9276906 on a fresh clone (CI=true,
+empty HOME), 98 minutes and about 680 CPU minutes in all, timed from its run folders. "After" is
+the CI run named below the table.
+
+CPU_TABLE
+
+A bench's CPU minutes are the wall time of each of its run folders, from the deck to the last file
+written, summed; each run is one ngspice process on one core, so the two agree while the machine
+has no more runs than cores. Peak memory is the largest resident size (VmHWM) that the kernel
+recorded for each ngspice process, polled every two seconds during the run.
+
+Memory
+------
+
+Every whole-macro deck peaks at about 2.7 GB, the hold bench's array deck at 1.6 GB and the
+column bench at 0.7 GB. Seven whole-macro runs at once with the column bench beside them come to
+about 19.3 GB of the 23 GB, so the macro keeps seven jobs and no cap is set. A whole-macro deck
+that grows past 3 GB would change that, and the table is the place to see it.
+
+Benches changed for time, old against new
+-----------------------------------------
+
+Each changed bench was run in its old and new form on the same corners and seeds, and gave the
+figures below.
+
+**hold_ncurve.** The array deck no longer sweeps VGND. It runs in ngspice's pipe mode, and a root
+search (``bocrin/settle.py``) places each held level from the trials before it, on the logarithm
+of the array's current over the footer's, which is close to a straight line in the level where
+the net current swings over five decades. Each trial is solved at gmin 1e-15 and 1e-14 and taken
+to zero gmin, cells off their state or split past the cell voltage drop the trial, and the trial
+nearest the settled level is solved at 1e-13 too for the curvature check, as before. The search
+took three trials at tt, three or four at ss_cold, four to six at ff_hot and sf_hot, and six at
+fs_hot, where the array's own junctions set the level near 36 mV: 7 to 13 operating points a
+sample, against 56 points of the five sweeps. Old runs: ``signoff sim signoff/bocrin.toml
+hold_ncurve --corner C --samples 3`` (tt with 2) on commit 9276906; new runs: the same at ss_cold
+on commit ad463a3 and at the other corners on bea42d4, which differs only in the figures printed
+and in a drop rule that dropped no trial in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Settled VGND old (mV)
+     - New (mV)
+     - SVNM old (mV)
+     - New (mV)
+   * - tt, nominal
+     - 286.001
+     - 286.254
+     - 633.433
+     - 633.292
+   * - tt, 1
+     - 332.065
+     - 332.252
+     - 628.421
+     - 628.376
+   * - tt, 2
+     - 315.982
+     - 316.227
+     - 621.007
+     - 621.020
+   * - ss_cold, 1
+     - 451.312
+     - 452.230
+     - 538.583
+     - 537.740
+   * - ss_cold, 2
+     - 436.305
+     - 437.220
+     - 529.359
+     - 529.525
+   * - ss_cold, 3
+     - 375.787
+     - 376.327
+     - 551.127
+     - 551.422
+   * - ff_hot, 1
+     - 277.864
+     - 277.869
+     - 701.754
+     - 701.752
+   * - ff_hot, 2
+     - 263.735
+     - 263.746
+     - 692.826
+     - 692.825
+   * - ff_hot, 3
+     - 234.402
+     - 234.457
+     - 700.123
+     - 700.103
+   * - fs_hot, 1
+     - 37.135
+     - 36.850
+     - 738.273
+     - 738.256
+   * - fs_hot, 2
+     - 36.485
+     - 36.185
+     - 726.662
+     - 726.722
+   * - fs_hot, 3
+     - 36.098
+     - 35.799
+     - 729.884
+     - 729.867
+   * - sf_hot, 1
+     - 255.457
+     - 255.470
+     - 526.804
+     - 526.802
+   * - sf_hot, 2
+     - 240.898
+     - 240.897
+     - 518.368
+     - 518.369
+   * - sf_hot, 3
+     - 207.287
+     - 207.355
+     - 532.696
+     - 532.671
+
+Every settled level lies within 1 mV of the swept bench's and every SVNM within 2 mV. The
+largest steps are at ss_cold (0.54 to 0.92 mV), where the array's net current near the level is
+a few tenths of a picoampere. There a fresh operating point and a point of a DC sweep at the same
+held level differ by about 1e-14 A, inside ngspice's convergence tolerances: at 450 mV, sample 1,
+the new bench's current taken to zero gmin was 3.3e-14 A and the old sweep's 2.4e-14 A. Tighter
+tolerances send these operating points into gmin stepping (see the failure notes), so the
+difference stays. The bench no longer prints vgnd_working_gmin_mv, the level that gmin 1e-15
+alone would give: no trial lies near it, and an extrapolation from the trials around the settled
+level missed the swept figure by 8 mV at ss_cold. weakest_split_v is taken from the trials and
+differs from the swept figure by at most 2 mV.
+
+**write_ncurve.** Each storage node is swept on a 40 mV grid, and the 5 mV points are filled in
+only in intervals that hold a sign change or a current minimum or that touch a current below
+1 uA, so every point lies on the 5 mV grid of the full sweep and the figures come from the same
+points. The post script fails a curve whose crossings or trough lie between points more than
+5 mV apart. On four samples at each of the five corners (``signoff sim signoff/bocrin.toml
+write_ncurve --corner C --samples 4``, old deck at commit 9276906, new at 517282a) every WTV and
+WTI was the same to the printed digit, and so was sample 19 at ss_cold, whose curve crosses zero
+five times. A run took 4.7 s of ngspice CPU time on average in place of 23.7 s.
+
+**Decoder fault.** The planted decoder fault reran the function row, five whole-macro runs of
+rw_corner of about 7 CPU minutes each. It is now aimed at an own row on the decoder alone,
+decoder_select, whose bench drives every address with a write and a read phase and counts the
+word lines raised: 32 of 32 at every corner on the clean decoder and 28 with the fault
+(``signoff sim signoff/bocrin.toml decoder --corner tt,ss_cold,ff_hot,fs_hot,sf_hot``, commit
+822c956, clean and on a patched copy). A run takes about 15 s. The patch is unchanged. The
+function row still runs on the clean macro at every corner.
+
+WAKE_TEXT
+
+Steps of the whole-macro decks
+------------------------------
+
+The transient decks (rw_full, rw_corner, access, bounce, power, sleep_entry) save only the nodes
+that their post scripts read and step at most 100 or 200 ps. Their time goes into the edges of
+each cycle, where ngspice takes steps of about 20 ps whatever the maximum, so a longer maximum
+step would save little and move timing figures. They were left as they were.
+
+Column bench against the macro's bounce bench
+----------------------------------------------
+
+The column bench stands for the other 15 columns with one schematic column that hangs on the
+shared nets through 0 V sources, with current sources that draw 14 times its currents. These sit
+on the nets between the decoder and control block and the columns, so they must only stand for
+the real columns' load. Both benches were run without mismatch at each corner: the column bench
+with ``signoff sim signoff/column.toml column_bounce --corner C --samples 0`` and the macro's
+bounce bench with ``signoff sim signoff/bocrin.toml bounce --corner C``, both on commit 9276906
+and both with the drawn column extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Column bench margin (mV)
+     - Column bench timer ratio
+     - Macro bounce margin (mV)
+   * - tt
+     - 705.6
+     - 4.65
+     - 731.8
+   * - ss_cold
+     - no figure
+     - no figure
+     - 643.5
+   * - ff_hot
+     - 687.7
+     - 4.13
+     - 682.7
+   * - fs_hot
+     - 517.5
+     - 4.69
+     - 509.9
+   * - sf_hot
+     - 605.7
+     - 4.33
+     - 622.9
+
+Where both give a figure they agree within 26 mV, and the difference changes sign from corner to
+corner (the column bench 26 mV lower at tt and 17 mV lower at sf_hot, 5 and 8 mV higher at
+ff_hot and fs_hot), which a load that the sources misrepresent would not do: a missing or doubled
+load on WL, WRL, PRE_N, RPRE_N or the strobe lines moves the read stack against the timer at every
+corner the same way. The differences come from the two stimuli. The column bench reads row 15 as
+1 with all 16 columns reading 1, so the footer carries 16 read stacks, and takes the worst of
+four reads with the bounce edges ending at its own sense instants. The macro bench reads rows 14
+and 15 with the checkerboard, so 8 stacks pull VGND in each read, and takes the worst of its own
+four reads.
+
+At ss_cold the column bench gave no figure. Its first read under the bounce, at 70 ns, became a
+write of row 15: with VDD 150 mV low and ground 150 mV high at -40 C, the input latches closed
+0.7 ns after CLK, after the bench had moved WE and D for the next cycle at 0.5 ns. The macro's
+bounce bench changes no input after the two clock edges that fall inside its bounce, so the case
+does not arise there, and it reads every bit at ss_cold. The case is in the failure notes and on ``signoff/pending``.
