@@ -1,109 +1,24 @@
+import json
 import math
-import os
-import stat
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import fake_ngspice
 from bocrin import hold, settle
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
-# A stand-in for ngspice. In pipe mode (the array deck) it answers the commands that bocrin.hold
-# sends, with the array's current at zero gmin 3 pA (exp((0.4 - V) / 80 mV)) and the footer's
-# 3 pA exp((V - 0.4) / 80 mV), so that the settled level is 0.4 V; gmin adds gmin times 1000
-# junctions times V out of the array and, with bend set, gmin squared times 1e15 more. A cell
-# at column 3, row 5 flips at the levels listed in flip. Every command is echoed as ngspice
-# does. In batch mode (the cell deck) it copies the held curves of tests/cases/hold and records
-# the level that it was given.
-FAKE_NGSPICE = """#!{python}
-import math, re, shutil, sys
-from pathlib import Path
-config = {config!r}
-deck = Path(sys.argv[-1])
-if sys.argv[1] == "-b":
-    text = deck.read_text()
-    level = re.search(r"^\\.param vgnd_hold=(.*)$", text, re.M).group(1)
-    Path("level.txt").write_text(level)
-    for node in ("q", "qb"):
-        shutil.copy(Path(config["cases"]) / f"hold_{{node}}_held.txt", f"hold_{{node}}_held.txt")
-    sys.exit(config["status"])
-gmin, level, count = 1e-12, 0.0, 0
-vdd = config["vdd"]
-for line in sys.stdin:
-    line = line.strip()
-    count += 1
-    print(f"ngspice {{count}} -> {{line}}", flush=True)
-    if line.startswith("echo "):
-        print(line[5:], flush=True)
-    elif line.startswith("option gmin="):
-        gmin = float(line.split("=")[1])
-    elif line.startswith("alter vhold dc="):
-        level = float(line.split("=")[1])
-    elif line == "op":
-        print(config["log"], flush=True)
-        if config["exit_at_op"]:
-            sys.exit(1)
-    elif line == "print all":
-        array = 3e-12 * math.exp((0.4 - level) / 0.08) - gmin * 1000 * level
-        if config["bend"]:
-            array -= gmin ** 2 * 1e17
-        footer = config["scale"] * 3e-12 * math.exp((level - 0.4) / 0.08)
-        print(f"vfooter#branch = {{footer:.10e}}")
-        print(f"vhold#branch = {{array - footer:.10e}}")
-        for column in range(16):
-            for row in range(16):
-                if column < 15:
-                    path = f"xcol{{column}}.xcell{{row}}"
-                else:
-                    path = "xswept" if row == 15 else f"xrow{{row}}"
-                high = (column + row) % 2 == 1
-                if column == 3 and row == 5 and any(abs(level - v) < 1e-9 for v in config["flip"]):
-                    high = not high
-                if path in config["missing"]:
-                    continue
-                print(f"{{path}}.q = {{vdd - 0.1 if high else level:.10e}}")
-                print(f"{{path}}.qb = {{level if high else vdd - 0.1:.10e}}")
-        sys.stdout.flush()
-    elif line == "quit":
-        sys.exit(0)
-"""
-
-
-def fake_environment(tmp_path, monkeypatch, log="No. of Data Rows : 1", status=0, bend=False,
-                     flip=(), scale=1.0, missing=(), exit_at_op=False):
-    config = dict(cases=str(CASES / "hold"), status=status, vdd=1.62, log=log, bend=bend,
-                  flip=list(flip), scale=scale, missing=list(missing), exit_at_op=exit_at_op)
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    fake = bin_dir / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, config=config))
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "header.spice").write_text("* header\n")
-    (run / "cells.spice").write_text("* cells\n")
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+# the fake ngspice (tests/fake_ngspice.py) settles the array at 0.4 V; in batch mode it copies
+# the held curves of tests/cases/hold
+def fake_environment(tmp_path, monkeypatch, **options):
+    copies = {f"hold_{node}_held.txt": CASES / "hold" / f"hold_{node}_held.txt"
+              for node in ("q", "qb")}
+    run = fake_ngspice.install(tmp_path, monkeypatch, copies=copies, **options)
     monkeypatch.chdir(ROOT)
     return run
-
-
-def working_gmin_root():
-    """Level where the fake's net current at gmin 1e-15 falls through zero, by bisection."""
-    lo, hi = 0.3, 0.5
-    for _ in range(60):
-        mid = (lo + hi) / 2
-        net = (3e-12 * (math.exp((0.4 - mid) / 0.08) - math.exp((mid - 0.4) / 0.08))
-               - 1e-15 * 1000 * mid)
-        lo, hi = (mid, hi) if net > 0 else (lo, mid)
-    return lo
 
 
 def printed(text):
@@ -120,7 +35,7 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
     # the currents taken to zero gmin, which the linear gmin current of the fake gives exactly
     assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.1)
-    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * working_gmin_root(), abs=0.5)
+    assert figures["vgnd_working_gmin_mv"] == pytest.approx(1e3 * fake_ngspice.root(1e-15), abs=0.5)
     assert figures["vgnd_gmin_check_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["cell_voltage_v"] == pytest.approx(1.22, abs=1e-3)
     assert figures["weakest_split_v"] == pytest.approx(1.52 - 0.4, abs=2e-3)
@@ -128,7 +43,8 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert 2 <= figures["array_trials"] <= settle.MAX_TRIALS
     assert "vgnd_settled_v" not in figures
     # the cell deck holds VGND at the array's level and both decks run at the corner's supply
-    assert float((run / "level.txt").read_text()) == pytest.approx(0.4, abs=1e-4)
+    params = json.loads((run / "hold_cell_params.json").read_text())
+    assert float(params["vgnd_hold"]) == pytest.approx(0.4, abs=1e-4)
     assert ".param vdd=1.62" in (run / "hold_cell.sp").read_text()
     assert ".param vdd=1.62" in (run / "hold_array.sp").read_text()
 
