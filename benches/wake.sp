@@ -1,13 +1,16 @@
 * Bocrin wake: two 200 ns sleep cycles from the settled clamp level, wake-up, read and retention
-.include ../cells/bocrin_sram256.spice
+* bocrin.wake runs this deck with the kit header and the cells of the corner in front of it,
+* the top level inlined without its cells, and vgnd_level set to the array's settled level.
+.include cells/bocrin_sram256.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include macro.inc
-.include stim/wake.inc
-.include stim/wake_nodeset.inc
-.include stim/far_column_nodes.inc
-.include stim/wake_keepers.inc
+.include benches/macro.inc
+.include benches/stim/wake.inc
+.include benches/stim/wake_nodeset.inc
+.include benches/stim/far_column_nodes.inc
+.include benches/stim/wake_keepers.inc
 .param vdd=1.8
 .param pol=1
+.param vgnd_level=0
 .option gmin=1e-15 klu
 
 * supplies through 2 ohm
@@ -36,15 +39,17 @@ RVSS vss 0 2
 * VGND and the cells held through the sleep operating point
 * With VGND free, the sleep operating point does not converge from the nodesets at ss_cold, and
 * the gmin stepping that follows drops them and leaves cells metastable. VHOLD therefore holds
-* VGND at the settled level that the sweeps below find for gmin 1e-16, and the keepers of
-* wake_keepers.inc tie the high node of each cell to VDD, which keeps the cell's state through
-* gmin stepping without moving any current into VGND. All of them open over the first
-* nanosecond of the transient.
+* VGND at the settled level for gmin 1e-16, which bocrin.wake takes from the array alone
+* (benches/hold_array.sp): the column precharges hold every bitline at VDD in sleep, so the
+* periphery carries no current into VGND. Without mismatch the checkerboard and its inverse
+* settle at the same level. The keepers of wake_keepers.inc tie the high node of each cell to
+* VDD, which keeps the cell's state through gmin stepping without moving any current into VGND.
+* All of them open over the first nanosecond of the transient.
 .model wake_keeper sw vt=0.5 vh=0 ron=1 roff=1e18
 VRELEASE release 0 PWL(0 1 1n 0)
 VKEEP_ONE keep_one 0 PWL(0 {pol} 1n 0)
 VKEEP_ZERO keep_zero 0 PWL(0 {1-pol} 1n 0)
-VHOLD vgnd_hold vss 0
+VHOLD vgnd_hold vss {vgnd_level}
 SHOLD xdut.vgnd vgnd_hold release 0 wake_keeper
 
 .control
@@ -53,7 +58,7 @@ foreach pol 1 0
   alterparam pol=$pol
   reset
 
-  save i(vhold) v(sleep) v(xdut.vgnd) v(vss) v(xdut.xfooter.gate) v(q0) v(q1) v(q2) v(q3) v(q4)
+  save v(sleep) v(xdut.vgnd) v(vss) v(xdut.xfooter.gate) v(q0) v(q1) v(q2) v(q3) v(q4)
   + v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -63,86 +68,6 @@ foreach pol 1 0
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xdut.xcol15.xcolumn.xcell{$row}.q) v(xdut.xcol15.xcolumn.xcell{$row}.qb)
   end
-
-  * Settled level: the held VGND swept up from VSS in 80 mV steps, then in 10 mV steps over the
-  * 100 mV above the last coarse point where the array still pushes current into VGND. The
-  * inverse checkerboard leaks as the checkerboard does, so its fine sweep is placed around the
-  * level of the first polarity. A whole-macro DC point costs 10 to 20 s at ss_cold.
-  option gmin=1e-15
-  if $pol = 1
-    dc vhold 0 0.64 0.08
-    let rising = mean(i(vhold) gt 0) * length(i(vhold))
-    if rising < 1
-      echo "error: the array's current into the held VGND is not positive at VSS"
-      quit 1
-    end
-    if rising > length(i(vhold)) - 0.5
-      echo "error: the array's current into the held VGND does not fall through zero below 0.64 V"
-      quit 1
-    end
-    let low = 0.08 * (rising - 1)
-    let high = low + 0.1
-  else
-    let low = $first_level - 0.02
-    let high = low + 0.06
-  end
-  set low = "$&low"
-  set high = "$&high"
-
-  * Fine sweeps at gmin 1e-14 and at 1e-15, where the transient runs. The current is linear in
-  * gmin at a held VGND, so the post script takes the level at 1e-16 from the two. Sweeps of the
-  * whole macro at 1e-16 itself fell back to ngspice's transient operating point at every point.
-  foreach pass 1e-14 1e-15
-    option gmin=$pass
-    dc vhold $low $high 0.01
-
-    * the weakest cell along the sweep, its split signed so that a cell off its state is negative
-    let weakest = 0 * v(vss) + 1e30
-    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      if $column = 15
-        set path = xdut.xcol15.xcolumn
-      else
-        set path = xdut.xcol{$column}
-      end
-      foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        let parity = ($row + $column) - 2 * floor(($row + $column) / 2)
-        let sign = (2 * parity - 1) * (2 * $pol - 1)
-        let split = sign * (v({$path}.xcell{$row}.q) - v({$path}.xcell{$row}.qb))
-        let weakest = (split lt weakest) * split + (split ge weakest) * weakest
-      end
-    end
-    let iarray = i(vhold)
-    wrdata wake{$pol}_vgnd_{$pass}.txt iarray weakest
-    if $pass = 1e-14
-      set high_plot = $curplot
-    end
-  end
-
-  * The held level is where the array's current crosses zero with gmin cut to 1e-16, taken
-  * linearly in gmin from the two sweeps: I(1e-16) = I(1e-15) - 0.1 (I(1e-14) - I(1e-15)). The
-  * transient runs at 1e-15, and the drift that the post script prints shows how far VGND moves
-  * from the held level while the macro sleeps. At ss_cold gmin 1e-15 alone puts the level about
-  * 12 mV away (wake bench at ss_cold, held at the 1e-15 level).
-  let i_high = {$high_plot}.iarray
-  let icut = iarray - 0.1 * (i_high - iarray)
-  let above = mean(icut gt 0) * length(icut)
-  if (above < 1) + (above > length(icut) - 0.5)
-    echo "error: the fine sweeps taken to gmin 1e-16 do not cross zero"
-    quit 1
-  end
-  let sweep = v(xdut.vgnd) - v(vss)
-  let current_before = icut[above - 1]
-  let current_after = icut[above]
-  let level_before = sweep[above - 1]
-  let level_after = sweep[above]
-  let settled = level_before + (level_after - level_before) * current_before / (current_before - current_after)
-  set settled = "$&settled"
-  if $pol = 1
-    set first_level = "$&settled"
-  end
-  option gmin=1e-15
-  alter vhold dc = $settled
-  echo "settled VGND $settled V"
 
   tran 20p $&tstop 0 200p
 

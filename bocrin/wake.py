@@ -1,15 +1,21 @@
-"""Wake-up time, read after wake-up and retention over the wake bench's two sleep cycles."""
+"""Wake bench: wake-up time, read after wake-up and retention over two sleep cycles.
+
+Runs as a sign-off command bench. The array deck (benches/hold_array.sp) gives the settled VGND
+in sleep, as in the hold bench, and the whole-macro deck (benches/wake.sp) then holds VGND there
+through its sleep operating point and runs both cycles as one transient each.
+"""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from bocrin import wrdata
+from bocrin import hold, settle, spicepipe, wrdata
 from bocrin.access import AccessError, crossings, parse_time
 from bocrin.bits import HIGH, LOW
-from bocrin.hold import HoldError, at_gmin, settled_level
 
 ROWS = 16
 COLUMNS = 16
@@ -24,21 +30,17 @@ WAKE_LEVEL = 0.05
 # storage nodes of a retained cell, split as a fraction of VDD, or of VDD - VGND at the start
 SPLIT = 0.6
 
-# A point of a held sweep counts only with every cell split by at least this much (V). The
-# others are dropped and counted, as in the hold bench.
-SWEEP_SPLIT = 0.5
-
-# A point whose weakest cell is split by more than the cell voltage VDD - VGND, with this much
-# to spare for the drop across the 2 ohm supply resistors (V), is no solution at the held VGND
-# and is dropped too.
-SPLIT_SLACK = 0.01
-
-# gmin of the transient and of the second held sweep, and the cut one at which VGND is held (S)
-GMIN = 1e-15
-GMIN_HIGH = 1e-14
+# VGND is held at the array's settled level with gmin cut to this (S), ten times below the
+# transient's gmin of 1e-15
 GMIN_CUT = 1e-16
 
 WAVE_VECTORS = 3 + COLUMNS
+
+# the top level, inlined into the whole-macro deck without its cells
+TOP_LEVEL = Path("cells/bocrin_sram256.spice")
+
+INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class WakeError(ValueError):
@@ -52,9 +54,6 @@ class Cycle:
     read_correct: int
     retained: int
     started: int
-    settled: float
-    dropped: int
-    gmin_shift: float
     drift: float
 
 
@@ -64,12 +63,12 @@ def stored_bit(column, row, polarity):
     return bit if polarity else 1 - bit
 
 
-def check_start(sleep, vgnd, vgnd_op, vdd):
+def check_start(sleep, vgnd, held, vdd):
     if sleep[0] < SLEEP_START * vdd:
         raise WakeError(f"SLEEP starts at {sleep[0]:.3f} V, not above {SLEEP_START:g} VDD")
-    if abs(vgnd[0] - vgnd_op) > START_OFFSET:
-        raise WakeError(f"VGND starts at {1e3 * vgnd[0]:.1f} mV, "
-                        f"{1e3 * abs(vgnd[0] - vgnd_op):.1f} mV away from its operating point")
+    if abs(vgnd[0] - held) > START_OFFSET:
+        raise WakeError(f"VGND starts at {1e3 * vgnd[0]:.1f} mV, {1e3 * abs(vgnd[0] - held):.1f} "
+                        "mV away from the level held through the operating point")
 
 
 def sleep_end(time, sleep, vdd):
@@ -79,10 +78,10 @@ def sleep_end(time, sleep, vdd):
     return falls[0]
 
 
-def drift(time, vgnd, vgnd_op, end):
-    """Largest move of VGND from its operating point while asleep."""
+def drift(time, vgnd, held, end):
+    """Largest move of VGND from the held level while asleep."""
     asleep = time <= end
-    return float(np.max(np.abs(vgnd[asleep] - vgnd_op)))
+    return float(np.max(np.abs(vgnd[asleep] - held)))
 
 
 def wake_time(time, gate, vgnd, vdd):
@@ -137,103 +136,122 @@ def read_cells(path):
     return q, qb
 
 
-def read_sweep(path, vdd):
-    """VGND, the array's current into it, and which points have every cell in its state, split
-    by no more than the cell voltage."""
-    (level, current), (_, weakest) = wrdata.read_pairs(path, 2)
-    return level, current, (weakest >= SWEEP_SPLIT) & (weakest <= vdd - level + SPLIT_SLACK)
-
-
-def settled_levels(prefix, vdd):
-    """Settled VGND with gmin cut tenfold, where the deck holds it, and at the transient's gmin,
-    and the points dropped.
-
-    At a held VGND the array's current is linear in gmin, I = I0 + gmin K, so the current at the
-    cut gmin follows from the sweeps at GMIN and GMIN_HIGH on the same points.
-    """
-    level, working, good = read_sweep(f"{prefix}_vgnd_{GMIN:.0e}.txt", vdd)
-    other, high, good_high = read_sweep(f"{prefix}_vgnd_{GMIN_HIGH:.0e}.txt", vdd)
-    if len(other) != len(level) or np.any(np.abs(other - level) > 1e-9):
-        raise WakeError(f"{prefix}: the held sweeps at the two values of gmin are not on the "
-                        "same points")
-    both = np.flatnonzero(good & good_high)
-    cut = at_gmin((working, high), (GMIN, GMIN_HIGH), GMIN_CUT)
-    held = settled_level(level[both], cut[both], f"{prefix} at gmin {GMIN_CUT:g}", both)
-    kept = np.flatnonzero(good)
-    transient = settled_level(level[kept], working[kept], f"{prefix} at gmin {GMIN:g}", kept)
-    return held, transient, int((~good).sum() + (~good_high).sum())
-
-
-def measure_cycle(prefix, polarity, read_at, read_row, vdd):
+def measure_cycle(prefix, polarity, read_at, read_row, vdd, held):
+    """One cycle's files, with VGND held at held (V) through the operating point."""
     time, (sleep, vgnd, gate, *outputs) = read_wave(f"{prefix}_wave.txt")
     q_start, qb_start = read_cells(f"{prefix}_start.txt")
     q_end, qb_end = read_cells(f"{prefix}_cells.txt")
-    vgnd_held, vgnd_transient_gmin, dropped = settled_levels(prefix, vdd)
-    check_start(sleep, vgnd, vgnd_held, vdd)
+    check_start(sleep, vgnd, held, vdd)
     return Cycle(polarity=polarity,
                  wake=wake_time(time, gate, vgnd, vdd),
                  read_correct=read_correct(time, outputs, read_at, read_row, polarity, vdd),
                  retained=retained(q_end, qb_end, polarity, vdd),
                  started=retained(q_start, qb_start, polarity, vdd - vgnd[0]),
-                 settled=vgnd_held,
-                 dropped=dropped,
-                 gmin_shift=abs(vgnd_transient_gmin - vgnd_held),
-                 drift=drift(time, vgnd, vgnd_held, sleep_end(time, sleep, vdd)))
+                 drift=drift(time, vgnd, held, sleep_end(time, sleep, vdd)))
 
 
-def figures(cycles):
-    """Worst wake time, reads, retention, start states and dropped sweep points summed, worst gmin
-    shift and worst drift, in ns and mV."""
+def figures(cycles, held, working):
+    """Worst wake time, reads, retention and start states summed, the held level, how far the
+    level at the transient's gmin lies from it, and the worst drift, in ns and mV."""
     return {
         "wake_ns": 1e9 * max(cycle.wake for cycle in cycles),
         "read_bits_correct": sum(cycle.read_correct for cycle in cycles),
         "bits_retained": sum(cycle.retained for cycle in cycles),
         "start_bits_correct": sum(cycle.started for cycle in cycles),
-        "vgnd_sweep_dropped": sum(cycle.dropped for cycle in cycles),
-        "vgnd_gmin_shift_mv": 1e3 * max(cycle.gmin_shift for cycle in cycles),
+        "vgnd_sleep_mv": 1e3 * held,
+        "vgnd_gmin_shift_mv": 1e3 * abs(working - held),
         "vgnd_sleep_drift_mv": 1e3 * max(cycle.drift for cycle in cycles),
     }
 
 
-def parse_cycle(text):
-    polarity, _, prefix = text.partition(":")
-    if polarity not in ("0", "1") or not prefix:
-        raise WakeError(f"bad cycle {text!r}, expected POLARITY:PREFIX with polarity 0 or 1")
-    return int(polarity), prefix
+def on_netlist(text, cells, top=TOP_LEVEL):
+    """A deck's text for the sign-off netlist, which defines cells: an include of one of them is
+    left out, and the top level is inlined without its includes, each of which must be one of
+    them."""
+    lines = []
+    inlined = 0
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+        elif Path(match.group(1)) == top:
+            inlined += 1
+            for inner in top.read_text().splitlines():
+                inner_match = INCLUDE.match(inner)
+                if not inner_match:
+                    lines.append(inner)
+                elif Path(inner_match.group(1)).stem.lower() not in cells:
+                    raise WakeError(f"{top} includes {inner_match.group(1)}, which the "
+                                    "sign-off netlist does not define")
+        elif Path(match.group(1)).stem.lower() not in cells:
+            lines.append(line)
+    if inlined > 1:
+        raise WakeError(f"the deck includes {top} {inlined} times")
+    return "\n".join(lines) + "\n"
+
+
+def netlist_cells(netlist):
+    return {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bocrin.wake", description=__doc__)
-    parser.add_argument("cycles", nargs="+", metavar="POLARITY:PREFIX",
-                        help="one sleep cycle: files PREFIX_wave.txt, PREFIX_start.txt, "
-                        "PREFIX_cells.txt, PREFIX_vgnd_1e-15.txt and PREFIX_vgnd_1e-14.txt, "
-                        "relative to $SIGNOFF_DIR when that is set")
+    parser = argparse.ArgumentParser(prog="python -m bocrin.wake",
+                                     description=__doc__.split("\n")[0])
+    parser.add_argument("--array", default="benches/hold_array.sp", help="array deck")
+    parser.add_argument("--deck", default="benches/wake.sp", help="whole-macro deck")
     parser.add_argument("--read-at", required=True, help="time of the Q sample, e.g. 248.5n")
     parser.add_argument("--read-row", type=int, required=True, help="row read after wake-up")
-    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
     try:
-        vdd = wrdata.supply(args.vdd)
         read_at = parse_time(args.read_at)
         if not 0 <= args.read_row < ROWS:
             raise WakeError(f"no row {args.read_row}")
-        cycles = []
-        for text in args.cycles:
-            polarity, prefix = parse_cycle(text)
-            cycles.append(measure_cycle(str(wrdata.run_path(prefix)), polarity, read_at,
-                                        args.read_row, vdd))
-    except (WakeError, AccessError, HoldError, wrdata.WrdataError) as error:
+    except (WakeError, AccessError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 2
+    try:
+        folder, header, netlist, vdd = hold.command_environment()
+    except (KeyError, ValueError) as error:
+        print(f"wake: sign-off environment incomplete: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        cells = netlist_cells(netlist)
+
+        # settled level of the array alone
+        params = {"vdd": vdd}
+        array_text = hold.deck_text(args.array, header, netlist, params)
+        (folder / "hold_array.sp").write_text(on_netlist(array_text, cells))
+        with spicepipe.Session(folder / "hold_array.sp", folder / "hold_array.log") as session:
+            array = hold.array_figures(hold.ArrayDeck(session, target=GMIN_CUT), vdd)
+        held = array["vgnd_settled_v"]
+        working = 1e-3 * array["vgnd_working_gmin_mv"]
+
+        # both cycles of the whole macro from that level
+        params["vgnd_level"] = held
+        log = hold.run_deck(folder, "wake",
+                            on_netlist(hold.deck_text(args.deck, header, netlist, params), cells))
+        hold.check_log(log, "wake")
+        cycles = [measure_cycle(str(folder / f"wake{polarity}"), polarity, read_at,
+                                args.read_row, vdd, held)
+                  for polarity in (1, 0)]
+    except (WakeError, AccessError, hold.HoldError, settle.SettleError, spicepipe.SpiceError,
+            wrdata.WrdataError, OSError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
     for cycle in cycles:
-        print(f"polarity {cycle.polarity}: VGND settled at {1e3 * cycle.settled:.1f} mV, "
-              f"{cycle.started} of {ROWS * COLUMNS} cells in their state at the start, wake "
-              f"{1e9 * cycle.wake:.3f} ns, read {cycle.read_correct} of {COLUMNS}, retained "
-              f"{cycle.retained} of {ROWS * COLUMNS}")
-    for name, value in figures(cycles).items():
+        print(f"polarity {cycle.polarity}: {cycle.started} of {ROWS * COLUMNS} cells in their "
+              f"state at the start, wake {1e9 * cycle.wake:.3f} ns, read {cycle.read_correct} "
+              f"of {COLUMNS}, retained {cycle.retained} of {ROWS * COLUMNS}")
+    results = {**figures(cycles, held, working),
+               "vgnd_gmin_check_mv": array["vgnd_gmin_check_mv"],
+               "array_trials": array["array_trials"],
+               "vgnd_trials_dropped": array["dropped_points"]}
+    for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    hold.print_cpu_time()
     return 0
 
 

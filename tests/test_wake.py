@@ -1,13 +1,12 @@
+import json
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import fake_ngspice
 from bocrin import wake, wrdata
-from bocrin.hold import HoldError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -16,11 +15,11 @@ VDD = 1.8
 NS = 1e-9
 
 
-def measure(prefix=CYCLE, polarity=1, vdd=VDD):
-    return wake.measure_cycle(str(prefix), polarity, 40 * NS, 15, vdd)
+def measure(prefix=CYCLE, polarity=1, vdd=VDD, held=0.3):
+    return wake.measure_cycle(str(prefix), polarity, 40 * NS, 15, vdd, held)
 
 
-PARTS = ("wave", "start", "cells", "vgnd_1e-15", "vgnd_1e-14")
+PARTS = ("wave", "start", "cells")
 
 
 def copy_cycle(tmp_path, name="cycle"):
@@ -40,18 +39,13 @@ def edit_wave(prefix, vector, change):
 # cycle_*.txt: SLEEP falls through 0.9 V at 20.1 ns, the footer gate rises through it at 21.2 ns
 # and VGND falls from 0.3 V to 50 mV at 23.7 ns. Q3 sits at mid-rail at the read; cell 17 is
 # flipped and cell 40 is split by only 0.6 V at the end. At the start cell 33 is metastable and
-# cell 50 is split by 1.0 V of a cell voltage of 1.5 V. The held sweeps cross zero at 0.299 V
-# (gmin 1e-15) and 0.289 V (gmin 1e-14), which puts the level at gmin 1e-16, where VGND is held,
-# at 0.3 V.
+# cell 50 is split by 1.0 V of a cell voltage of 1.5 V.
 def test_known_cycle():
     cycle = measure()
     assert cycle.wake == pytest.approx(2.5 * NS, abs=1e-15)
     assert cycle.read_correct == 15
     assert cycle.retained == 254
     assert cycle.started == 255
-    assert cycle.dropped == 0
-    assert cycle.settled == pytest.approx(0.3, abs=1e-9)
-    assert cycle.gmin_shift == pytest.approx(1e-3, abs=1e-9)
     # the 20 mV bump after SLEEP falls is not drift
     assert cycle.drift == pytest.approx(2e-3, abs=1e-9)
 
@@ -69,108 +63,11 @@ def test_stored_bit():
     assert [wake.stored_bit(column, 3, 0) for column in range(4)] == [0, 1, 0, 1]
 
 
-def set_sweep_point(prefix, gmin, point, weakest=None, current=None):
-    """Set the weakest split and the current of points of a held sweep (an index or a slice)."""
-    path = f"{prefix}_vgnd_{gmin}.txt"
-    data = wrdata.read(path)
-    if weakest is not None:
-        data[point, 3] = weakest
-    if current is not None:
-        data[point, 1] = current
-    np.savetxt(path, data)
-
-
-def write_sweep(path, level, points=10, centre=None, slope=2e-10):
-    """A held sweep in 10 mV steps around centre whose current falls through zero at level."""
-    centre = level if centre is None else centre
-    vgnd = centre - 0.045 + 0.01 * np.arange(points)
-    current = slope * (level - vgnd)
-    np.savetxt(path, np.column_stack([vgnd, current, vgnd, VDD - vgnd]))
-
-
-def set_levels(prefix, low_gmin, operating):
-    """Sweeps whose levels at gmin 1e-15 and, taken linearly in gmin, at 1e-16 are as given."""
-    write_sweep(f"{prefix}_vgnd_1e-15.txt", operating)
-    write_sweep(f"{prefix}_vgnd_1e-14.txt", operating - 10 * (low_gmin - operating),
-                centre=operating)
-
-
-def test_levels_come_from_the_sweeps(tmp_path):
-    prefix = copy_cycle(tmp_path)
-    set_levels(prefix, 0.3012, 0.2992)
-    cycle = measure(prefix)
-    assert cycle.settled == pytest.approx(0.3012, abs=1e-9)
-    assert cycle.gmin_shift == pytest.approx(2e-3, abs=1e-9)
-    # drift from that level: 1.2 mV at the start, 0.8 mV after the 2 mV step at 12 ns
-    assert cycle.drift == pytest.approx(1.2e-3, abs=1e-9)
-
-
-@pytest.mark.parametrize("gmin", ["1e-15", "1e-14"])
-def test_sweep_points_with_a_cell_off_its_state_are_dropped(tmp_path, gmin):
-    prefix = copy_cycle(tmp_path)
-    set_sweep_point(prefix, gmin, 2, weakest=0.45, current=1e-6)
-    cycle = measure(prefix)
-    assert cycle.dropped == 1
-    assert cycle.settled == pytest.approx(0.3, abs=1e-9)
-    assert cycle.gmin_shift == pytest.approx(1e-3, abs=1e-9)
-
-
-@pytest.mark.parametrize("gmin", ["1e-15", "1e-14"])
-def test_sweep_points_split_past_the_cell_voltage_are_dropped(tmp_path, gmin):
-    # at 0.275 V the cell voltage is 1.525 V: a split 9 mV over it counts, 11 mV over it does not
-    prefix = copy_cycle(tmp_path)
-    set_sweep_point(prefix, gmin, 2, weakest=1.534)
-    assert measure(prefix).dropped == 0
-    set_sweep_point(prefix, gmin, 2, weakest=1.536, current=-1e-12)
-    cycle = measure(prefix)
-    assert cycle.dropped == 1
-    assert cycle.settled == pytest.approx(0.3, abs=1e-9)
-
-
-def test_crossing_among_dropped_points_fails(tmp_path):
-    prefix = copy_cycle(tmp_path)
-    set_sweep_point(prefix, "1e-15", slice(3, 7), weakest=-1.5)
-    with pytest.raises(HoldError, match="dropped"):
-        measure(prefix)
-
-
-def test_sweeps_must_share_their_points(tmp_path):
-    prefix = copy_cycle(tmp_path)
-    write_sweep(f"{prefix}_vgnd_1e-14.txt", 0.29, centre=0.301)
-    with pytest.raises(wake.WakeError, match="same points"):
-        measure(prefix)
-    write_sweep(f"{prefix}_vgnd_1e-14.txt", 0.29, points=9)
-    with pytest.raises(wake.WakeError, match="same points"):
-        measure(prefix)
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda current: current + 1e-11, "does not cross zero"),
-    (lambda current: -current, "one downward zero crossing"),
-    (lambda current: np.where(np.arange(len(current)) == 9, 1e-12, current),
-     "one downward zero crossing"),
-])
-def test_sweep_needs_one_falling_crossing(tmp_path, change, message):
-    prefix = copy_cycle(tmp_path)
-    data = wrdata.read(f"{prefix}_vgnd_1e-15.txt")
-    data[:, 1] = change(data[:, 1])
-    np.savetxt(f"{prefix}_vgnd_1e-15.txt", data)
-    with pytest.raises(HoldError, match=message):
-        measure(prefix)
-
-
-def test_level_with_gmin_cut_outside_the_sweep_fails(tmp_path):
-    # at gmin 1e-14 the current crosses 0.2 V, so taken to 1e-16 it crosses at 0.3089 V; from a
-    # crossing at -0.2 V it would cross at 0.3489 V, past the last point at 0.345 V
-    prefix = copy_cycle(tmp_path)
-    write_sweep(f"{prefix}_vgnd_1e-14.txt", 0.2, centre=0.3)
-    edit_wave(prefix, 1, lambda t, v: np.where(t == 0, 0.3089, v))
-    cycle = measure(prefix)
-    assert cycle.settled == pytest.approx(0.3089, abs=1e-9)
-    assert cycle.gmin_shift == pytest.approx(0.0099, abs=1e-9)
-    write_sweep(f"{prefix}_vgnd_1e-14.txt", -0.2, centre=0.3)
-    with pytest.raises(HoldError, match="does not cross zero"):
-        measure(prefix)
+def test_drift_is_taken_from_the_held_level():
+    # 1.2 mV at the start, 0.8 mV after the 2 mV step at 12 ns
+    assert measure(held=0.3012).drift == pytest.approx(1.2e-3, abs=1e-9)
+    # 3.5 mV at 12 ns
+    assert measure(held=0.2985).drift == pytest.approx(3.5e-3, abs=1e-9)
 
 
 def test_start_state_counts_every_cell(tmp_path):
@@ -188,20 +85,17 @@ def test_vgnd_already_down_gives_zero(tmp_path):
     prefix = copy_cycle(tmp_path)
     # a fifth of the case: 60 mV at the gate edge, down to 50 mV 0.5 ns later
     edit_wave(prefix, 1, lambda t, v: v / 5)
-    set_levels(prefix, 0.06, 0.06)
-    assert measure(prefix).wake == pytest.approx(0.5 * NS, abs=1e-15)
+    assert measure(prefix, held=0.06).wake == pytest.approx(0.5 * NS, abs=1e-15)
     # 48 mV at the gate edge
     edit_wave(prefix, 1, lambda t, v: v * 0.8)
-    set_levels(prefix, 0.048, 0.048)
-    assert measure(prefix).wake == 0.0
+    assert measure(prefix, held=0.048).wake == 0.0
 
 
 def test_slower_fall_scales(tmp_path):
     prefix = copy_cycle(tmp_path)
     # twice the level: the fall from 0.6 V to 0 V over 3 ns crosses 50 mV at 23.95 ns
     edit_wave(prefix, 1, lambda t, v: 2 * v)
-    set_levels(prefix, 0.598, 0.6)
-    assert measure(prefix).wake == pytest.approx(2.75 * NS, abs=1e-15)
+    assert measure(prefix, held=0.6).wake == pytest.approx(2.75 * NS, abs=1e-15)
 
 
 def test_gate_must_rise(tmp_path):
@@ -235,7 +129,7 @@ def test_vgnd_start_check(tmp_path, offset, fails):
     prefix = copy_cycle(tmp_path)
     edit_wave(prefix, 1, lambda t, v: np.where(t == 0, 0.3 + offset, v))
     if fails:
-        with pytest.raises(wake.WakeError, match="operating point"):
+        with pytest.raises(wake.WakeError, match="level held"):
             measure(prefix)
     else:
         measure(prefix)
@@ -256,28 +150,31 @@ def test_retention_needs_a_clear_split():
     assert wake.retained(q, qb, 1, VDD) == 255
 
 
-def cycle(polarity, wake_ns, read, kept, started, dropped, shift_mv, drift_mv):
-    return wake.Cycle(polarity, wake_ns * NS, read, kept, started, 0.3, dropped, shift_mv * 1e-3,
-                      drift_mv * 1e-3)
+
+def cycle(polarity, wake_ns, read, kept, started, drift_mv):
+    return wake.Cycle(polarity, wake_ns * NS, read, kept, started, drift_mv * 1e-3)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_worst_and_sum(order):
-    cycles = [cycle(1, 1.0, 16, 256, 256, 0, 0.5, 3.0),
-              cycle(0, 3.0, 15, 250, 128, 2, 2.0, 1.0)][::order]
-    figures = wake.figures(cycles)
+    cycles = [cycle(1, 1.0, 16, 256, 256, 3.0), cycle(0, 3.0, 15, 250, 128, 1.0)][::order]
+    figures = wake.figures(cycles, 0.3, 0.298)
     assert figures["wake_ns"] == pytest.approx(3.0)
     assert figures["read_bits_correct"] == 31
     assert figures["bits_retained"] == 506
     assert figures["start_bits_correct"] == 384
-    assert figures["vgnd_sweep_dropped"] == 2
-    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(2.0)
+    assert figures["vgnd_sleep_mv"] == pytest.approx(300.0)
     assert figures["vgnd_sleep_drift_mv"] == pytest.approx(3.0)
 
 
+@pytest.mark.parametrize("working, shift", [(0.298, 2.0), (0.3035, 3.5)])
+def test_gmin_shift_has_no_sign(working, shift):
+    figures = wake.figures([cycle(1, 1.0, 16, 256, 256, 3.0)], 0.3, working)
+    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(shift)
+
+
 @pytest.mark.parametrize("part, name", [("wave", "empty.txt"), ("wave", "ragged.txt"),
-                                        ("cells", "nan.txt"), ("start", "words.txt"),
-                                        ("vgnd_1e-15", "nan.txt"), ("vgnd_1e-14", "words.txt")])
+                                        ("cells", "nan.txt"), ("start", "words.txt")])
 def test_garbled_files_fail(tmp_path, part, name):
     prefix = copy_cycle(tmp_path)
     shutil.copy(CASES / "garbled" / name, tmp_path / f"cycle_{part}.txt")
@@ -309,47 +206,113 @@ def test_short_files_fail(tmp_path):
     np.savetxt(tmp_path / "cycle_start.txt", data[1:])
     with pytest.raises(wake.WakeError, match="cells 0 to 255"):
         measure(prefix)
-    prefix = copy_cycle(tmp_path)
-    write_sweep(tmp_path / "cycle_vgnd_1e-15.txt", 0.3, points=4)
-    write_sweep(tmp_path / "cycle_vgnd_1e-14.txt", 0.29, points=4, centre=0.3)
-    with pytest.raises(HoldError, match="at least 5 points"):
-        measure(prefix)
 
 
-def run_cli(*args, env=None):
-    return subprocess.run([sys.executable, "-m", "bocrin.wake", *args], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
+# the bench with the fake ngspice of tests/fake_ngspice.py, its array settled near 0.3 V and the
+# case cycle copied for both polarities
+CELLS = ["bocrin_bitcell", "bocrin_column", "bocrin_column_far", "bocrin_column_io",
+         "bocrin_decoder", "bocrin_control", "bocrin_footer"]
+NETLIST = "".join(f"* {cell}\n.subckt {cell} a b\n.ends\n" for cell in CELLS)
+ARGS = ["--read-at", "40n", "--read-row", "15"]
 
 
-def test_cli_prints_figures(tmp_path):
-    copy_cycle(tmp_path, "wake1")
-    copy_cycle(tmp_path, "wake0")
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    result = run_cli("1:wake1", "0:wake0", "--read-at", "40n", "--read-row", "15", env=env)
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert lines[2:] == ["wake_ns = 2.5000", "read_bits_correct = 15", "bits_retained = 255",
-                         "start_bits_correct = 255", "vgnd_sweep_dropped = 0",
-                         "vgnd_gmin_shift_mv = 1.0000", "vgnd_sleep_drift_mv = 2.0000"]
+def fake_bench(tmp_path, monkeypatch, polarities=(1, 0), netlist=NETLIST, centre=0.3,
+               **options):
+    copies = {f"wake{polarity}_{part}.txt": f"{CYCLE}_{part}.txt"
+              for polarity in polarities for part in PARTS}
+    run = fake_ngspice.install(tmp_path, monkeypatch, vdd=VDD, netlist=netlist, centre=centre,
+                               copies=copies, **options)
+    monkeypatch.chdir(ROOT)
+    return run
 
 
-def test_cli_fails_on_a_bad_start(tmp_path):
-    copy_cycle(tmp_path, "wake1")
-    prefix = copy_cycle(tmp_path, "wake0")
-    edit_wave(prefix, 0, lambda t, v: np.where(t == 0, 0.0, v))
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    result = run_cli("1:wake1", "0:wake0", "--read-at", "40n", "--read-row", "15", env=env)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert result.stderr.startswith("wake: SLEEP starts")
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in text.splitlines() if " = " in line}
 
 
-@pytest.mark.parametrize("args", [["2:wake1"], ["1:"], ["1:wake1", "--read-row", "16"]])
-def test_cli_rejects_bad_arguments(tmp_path, args):
-    copy_cycle(tmp_path, "wake1")
-    env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
-    if "--read-row" not in args:
-        args = args + ["--read-row", "15"]
-    result = run_cli(*args, "--read-at", "40n", env=env)
-    assert result.returncode != 0
-    assert result.stdout == ""
+def test_bench_known_answer(tmp_path, monkeypatch, capsys):
+    run = fake_bench(tmp_path, monkeypatch)
+    assert wake.main(ARGS) == 0
+    figures = printed(capsys.readouterr().out)
+    held = fake_ngspice.root(wake.GMIN_CUT, centre=0.3)
+    working = fake_ngspice.root(1e-15, centre=0.3)
+    # both polarities read the same checkerboard files
+    assert figures["wake_ns"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["read_bits_correct"] == 15
+    assert figures["bits_retained"] == 255
+    assert figures["start_bits_correct"] == 255
+    # the level taken to gmin 1e-16 lies 0.4 mV below 0.3 V, the one at 1e-15 4 mV below
+    assert held == pytest.approx(0.2996, abs=1e-4)
+    assert figures["vgnd_sleep_mv"] == pytest.approx(1e3 * held, abs=0.1)
+    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(1e3 * (held - working), abs=0.1)
+    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(3.6, abs=0.2)
+    # VGND rises to 302 mV before SLEEP falls
+    assert figures["vgnd_sleep_drift_mv"] == pytest.approx(302.0 - 1e3 * held, abs=0.1)
+    assert figures["vgnd_trials_dropped"] == 0
+    assert 2 <= figures["array_trials"] <= 10
+    assert "ngspice_cpu_s" in figures
+
+    # the whole-macro deck: held level and supply set, the top level inlined without its cells
+    params = json.loads((run / "wake_params.json").read_text())
+    assert float(params["vgnd_level"]) == pytest.approx(held, abs=1e-4)
+    assert float(params["vdd"]) == VDD
+    deck = (run / "wake.sp").read_text()
+    assert ".subckt bocrin_sram256" in deck
+    assert "bocrin_bitcell.spice" not in deck and "bocrin_footer.spice" not in deck
+    assert "dc vhold" not in deck
+    assert "bocrin_footer.spice" not in (run / "hold_array.sp").read_text()
+
+
+def test_level_far_from_the_start_fails(tmp_path, monkeypatch, capsys):
+    # the array settles 6 mV above the level at which the case cycle starts
+    fake_bench(tmp_path, monkeypatch, centre=0.3064)
+    assert wake.main(ARGS) == 1
+    out = capsys.readouterr()
+    assert "away from the level held" in out.err
+    assert out.out == ""
+
+
+@pytest.mark.parametrize("options, says", [
+    (dict(flip="all"), "no root within"),
+    (dict(exit_at_op=True), "ngspice exited"),
+    (dict(missing=["xcol2.xcell3"]), "no operating point value"),
+])
+def test_failing_array_search_fails(tmp_path, monkeypatch, capsys, options, says):
+    run = fake_bench(tmp_path, monkeypatch, **options)
+    assert wake.main(ARGS) == 1
+    out = capsys.readouterr()
+    assert says in out.err
+    assert out.out == ""
+    # the whole macro never runs
+    assert not (run / "wake.sp").exists()
+
+
+@pytest.mark.parametrize("options, says", [
+    (dict(status=1), "exited with 1"),
+    (dict(batch_log="Error: no such vector vgnd"), "no such vector"),
+    (dict(polarities=(1,)), "no such file"),
+])
+def test_failing_transient_run_fails(tmp_path, monkeypatch, capsys, options, says):
+    fake_bench(tmp_path, monkeypatch, **options)
+    assert wake.main(ARGS) == 1
+    out = capsys.readouterr()
+    assert says in out.err
+    assert out.out == ""
+
+
+def test_netlist_without_a_cell_of_the_top_level_fails(tmp_path, monkeypatch, capsys):
+    fake_bench(tmp_path, monkeypatch, netlist=NETLIST.replace("bocrin_decoder", "other"))
+    assert wake.main(ARGS) == 1
+    assert "bocrin_decoder.spice" in capsys.readouterr().err
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert wake.main(ARGS) == 2
+
+
+@pytest.mark.parametrize("args", [["--read-at", "40n", "--read-row", "16"],
+                                  ["--read-at", "soon", "--read-row", "15"]])
+def test_bad_arguments_fail(args):
+    assert wake.main(args) == 2

@@ -6,7 +6,6 @@ cycle in the layout of the wake bench's files at VDD = 1.8 V, polarity 1 (the ch
 | cycle_wave.txt | `t SLEEP t VGND t gate t Q0 ... t Q15` |
 | cycle_start.txt | `cell q cell qb` at the start of the run, cell = 16 column + row |
 | cycle_cells.txt | `cell q cell qb` at the end of the run |
-| cycle_vgnd_1e-15.txt, cycle_vgnd_1e-14.txt | `VGND current VGND weakest`: the held sweeps at the two values of gmin |
 
 SLEEP falls through VDD/2 at 20.1 ns and the footer gate rises through it at 21.2 ns. VGND rises
 by 2 mV at 12 ns, by 20 mV at 20.5 ns, after SLEEP has fallen, and falls from 0.3 V at 21.2 ns to
@@ -14,11 +13,7 @@ by 2 mV at 12 ns, by 20 mV at 20.5 ns, after SLEEP has fallen, and falls from 0.
 which sits at 0.9 V. Cell 17 (column 1, row 1) is flipped, and cell 40 (column 2, row 8) holds its
 0 with the nodes only 0.6 V apart.
 
-At the start the low node of each cell sits at VGND (0.3 V) and the high node at VDD, except that
-cell 33 (column 2, row 1) is metastable with both nodes at 1.05 V, and cell 50 (column 3, row 2)
-holds its 1 with the nodes 1.0 V apart, which is two thirds of the cell voltage of 1.5 V.
-
-The held sweeps run from 0.255 to 0.345 V in 10 mV steps with a current falling by 2 pA a step. It
-crosses zero at 0.299 V at gmin 1e-15 and at 0.289 V at gmin 1e-14, so the current taken to gmin
-1e-16 crosses at 0.3 V, the level at which the bench holds VGND through the operating point. The
-weakest split is VDD less VGND at every point.
+The tests hold VGND at 0.3 V through the operating point. At the start the low node of each
+cell sits at VGND and the high node at VDD, except that cell 33 (column 2, row 1) is metastable
+with both nodes at 1.05 V, and cell 50 (column 3, row 2) holds its 1 with the nodes 1.0 V apart,
+which is two thirds of the cell voltage of 1.5 V.
