@@ -30,8 +30,8 @@ WAKE_LEVEL = 0.05
 # storage nodes of a retained cell, split as a fraction of VDD, or of VDD - VGND at the start
 SPLIT = 0.6
 
-# VGND is held at the array's settled level with gmin cut to this (S), ten times below the
-# transient's gmin of 1e-15
+# gmin of the transient, and the one ten times lower at which VGND is held (S)
+GMIN = hold.GMIN[0]
 GMIN_CUT = 1e-16
 
 WAVE_VECTORS = 3 + COLUMNS
@@ -164,6 +164,24 @@ def figures(cycles, held, working):
     }
 
 
+def working_level(deck, estimate):
+    """Settled level of the array at the transient's gmin alone, by a search of its own from
+    estimate; returns the level and the trials that were dropped.
+
+    The bracket of the held level gives an estimate, but at ss_cold the root at GMIN lies some
+    10 mV below that bracket, and there the gmin current bends the log ratio enough that the
+    extrapolated estimate lands about 2.6 mV high. Each trial is a single operating point.
+    """
+    def trial(level):
+        if (level, GMIN) not in deck.points:
+            deck.solve(level, GMIN)
+        array, footer, split, fallback = deck.points[level, GMIN]
+        return settle.Trial(level, array, footer, split >= hold.MIN_SPLIT and not fallback)
+
+    level, _, trials = settle.settle(trial, start=estimate)
+    return level, sum(not trial.kept for trial in trials)
+
+
 def on_netlist(text, cells, top=TOP_LEVEL):
     """A deck's text for the sign-off netlist, which defines cells: an include of one of them is
     left out, and the top level is inlined without its includes, each of which must be one of
@@ -224,9 +242,10 @@ def main(argv=None):
         array_text = hold.deck_text(args.array, header, netlist, params)
         (folder / "hold_array.sp").write_text(on_netlist(array_text, cells))
         with spicepipe.Session(folder / "hold_array.sp", folder / "hold_array.log") as session:
-            array = hold.array_figures(hold.ArrayDeck(session, target=GMIN_CUT), vdd)
+            deck = hold.ArrayDeck(session, target=GMIN_CUT)
+            array = hold.array_figures(deck, vdd)
+            working, dropped = working_level(deck, 1e-3 * array["vgnd_working_gmin_mv"])
         held = array["vgnd_settled_v"]
-        working = 1e-3 * array["vgnd_working_gmin_mv"]
 
         # both cycles of the whole macro from that level
         params["vgnd_level"] = held
@@ -248,7 +267,7 @@ def main(argv=None):
     results = {**figures(cycles, held, working),
                "vgnd_gmin_check_mv": array["vgnd_gmin_check_mv"],
                "array_trials": array["array_trials"],
-               "vgnd_trials_dropped": array["dropped_points"]}
+               "vgnd_trials_dropped": array["dropped_points"] + dropped}
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     hold.print_cpu_time()

@@ -6,7 +6,7 @@ import sys
 # A stand-in for ngspice, for the command benches that run the hold bench's array deck. In pipe
 # mode it answers the commands that bocrin.hold sends, with the array's current at zero gmin
 # 3 pA exp((centre - V) / 80 mV) and the footer's 3 pA exp((V - centre) / 80 mV), so that the
-# settled level is centre; gmin adds gmin times 1000 junctions times V out of the array and,
+# settled level is centre; gmin adds gmin times junctions (1000) times V out of the array and,
 # with bend set, gmin squared times 1e17 more. A cell at column 3, row 5 flips at the levels
 # listed in flip, or at every level. Every command is echoed as ngspice does. In batch mode it
 # records the deck's .param lines in NAME_params.json, copies the files named in copies into the
@@ -41,7 +41,7 @@ for line in sys.stdin:
         if config["exit_at_op"]:
             sys.exit(1)
     elif line == "print all":
-        array = 3e-12 * math.exp((centre - level) / 0.08) - gmin * 1000 * level
+        array = 3e-12 * math.exp((centre - level) / 0.08) - gmin * config["junctions"] * level
         if config["bend"]:
             array -= gmin ** 2 * 1e17
         footer = config["scale"] * 3e-12 * math.exp((level - centre) / 0.08)
@@ -69,12 +69,12 @@ for line in sys.stdin:
 
 def install(tmp_path, monkeypatch, vdd=1.62, netlist="* cells\n", log="No. of Data Rows : 1",
             status=0, bend=False, flip=(), scale=1.0, missing=(), exit_at_op=False, centre=0.4,
-            copies=None, batch_log=""):
+            junctions=1000, copies=None, batch_log=""):
     """Put the fake on the PATH and set up a command bench's environment; returns the run
     folder."""
     config = dict(vdd=vdd, log=log, status=status, bend=bend,
                   flip=flip if flip == "all" else list(flip), scale=scale, missing=list(missing),
-                  exit_at_op=exit_at_op, centre=centre,
+                  exit_at_op=exit_at_op, centre=centre, junctions=junctions,
                   copies={target: str(source) for target, source in (copies or {}).items()},
                   batch_log=batch_log)
     bin_dir = tmp_path / "bin"
@@ -94,12 +94,12 @@ def install(tmp_path, monkeypatch, vdd=1.62, netlist="* cells\n", log="No. of Da
     return run
 
 
-def root(gmin, centre=0.4):
+def root(gmin, centre=0.4, junctions=1000):
     """Level where the fake's net current at gmin falls through zero, by bisection."""
     low, high = centre - 0.1, centre + 0.1
     for _ in range(60):
         middle = (low + high) / 2
         net = (3e-12 * (math.exp((centre - middle) / 0.08) - math.exp((middle - centre) / 0.08))
-               - gmin * 1000 * middle)
+               - gmin * junctions * middle)
         low, high = (middle, high) if net > 0 else (low, middle)
     return low

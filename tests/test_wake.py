@@ -264,6 +264,19 @@ def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     assert "bocrin_footer.spice" not in (run / "hold_array.sp").read_text()
 
 
+def test_gmin_shift_from_a_search_at_the_transient_gmin(tmp_path, monkeypatch, capsys):
+    # Five times the gmin current puts the root at gmin 1e-15 17 mV below the one at 1e-16,
+    # where the log ratio bends: the two trials that bracket the held level extrapolate to a
+    # level 1.4 mV off.
+    fake_bench(tmp_path, monkeypatch, junctions=5000, centre=0.302)
+    assert wake.main(ARGS) == 0
+    figures = printed(capsys.readouterr().out)
+    held = fake_ngspice.root(wake.GMIN_CUT, centre=0.302, junctions=5000)
+    working = fake_ngspice.root(1e-15, centre=0.302, junctions=5000)
+    assert figures["vgnd_sleep_mv"] == pytest.approx(1e3 * held, abs=0.1)
+    assert figures["vgnd_gmin_shift_mv"] == pytest.approx(1e3 * (held - working), abs=0.2)
+
+
 def test_level_far_from_the_start_fails(tmp_path, monkeypatch, capsys):
     # the array settles 6 mV above the level at which the case cycle starts
     fake_bench(tmp_path, monkeypatch, centre=0.3064)
