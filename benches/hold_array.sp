@@ -1,6 +1,7 @@
 * Bocrin hold_array: settled VGND of the whole array in sleep, for the hold N-curve
-* bocrin.hold runs this deck with the kit header of the corner and sample and the bitcell netlist
-* of the sign-off in front of it; the footer and the start state come from the project's root.
+* bocrin.hold and bocrin.wake run this deck with the kit header of the corner and sample and the
+* sign-off netlist in front of it. The start state comes from the project's root, and so does the
+* footer unless that netlist has it (bocrin.wake then leaves the include out).
 .include cells/bocrin_footer.spice
 .include benches/stim/hold_nodeset.inc
 .param vdd=1.8

@@ -533,3 +533,22 @@ cell split by the full 1.62 V and almost no current, which no solution at that l
 and the post script had kept it. It now drops, and counts in vgnd_sweep_dropped, every point
 whose weakest split exceeds the cell voltage by more than 10 mV (1 point at ss_cold, no change to
 the settled level).
+
+Wake bench's level at the transient's gmin extrapolated
+-------------------------------------------------------
+
+Seen in the first run of the wake bench with its held level from the array deck
+(``signoff sim signoff/bocrin.toml wake --corner tt,ss_cold,ff_hot,fs_hot,sf_hot -j 2``, commit
+96d8928): at ss_cold vgnd_gmin_shift_mv read 10.06 mV, where the held sweeps of the whole macro
+had given 12.22 mV (the deck bench on commit ad463a3, its sweeps of the checkerboard at ss_cold read
+by bocrin.wake of that commit), although the two levels at gmin 1e-16 lay only 0.43 mV apart.
+
+Cause: the level at gmin 1e-15 was taken from the two trials that bracket the held level, along
+the line of their log ratio. At ss_cold the root at 1e-15 lies about 12 mV below that bracket, and
+the gmin current, a nearly constant share of the array's current there, bends the log ratio, so
+the line landed 2.6 mV high.
+
+Fix: the bench searches for the level at 1e-15 on its own, from that estimate, with one operating
+point a trial (two or three more trials). It gave 11.84 mV at ss_cold and 0.16 mV at tt against
+the held sweeps' 12.22 and 0.19 mV (commit 23c6ace). The hold bench's vgnd_working_gmin_mv is
+still taken from the bracket.
