@@ -105,3 +105,9 @@ def root(gmin, centre=0.4, junctions=1000):
                - gmin * junctions * middle)
         low, high = (middle, high) if net > 0 else (low, middle)
     return low
+
+
+def printed(text):
+    """The figures that a command bench printed, by name."""
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in text.splitlines() if " = " in line}

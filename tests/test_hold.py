@@ -21,15 +21,10 @@ def fake_environment(tmp_path, monkeypatch, **options):
     return run
 
 
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1])
-            for line in text.splitlines() if " = " in line}
-
-
 def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     run = fake_environment(tmp_path, monkeypatch)
     assert hold.main([]) == 0
-    figures = printed(capsys.readouterr().out)
+    figures = fake_ngspice.printed(capsys.readouterr().out)
     # the lower of the Q and QB held curves of tests/cases/hold, as in test_ncurve
     assert figures["svnm_mv"] == pytest.approx(724.0, abs=1.0)
     assert figures["sinm_ua"] == pytest.approx(39.955, rel=0.005)
@@ -53,7 +48,7 @@ def test_clamp_strength_moves_the_level(tmp_path, monkeypatch, capsys, scale):
     # a footer current scale times the array's at 0.4 V meets it 40 mV ln(scale) lower
     fake_environment(tmp_path, monkeypatch, scale=scale)
     assert hold.main([]) == 0
-    figures = printed(capsys.readouterr().out)
+    figures = fake_ngspice.printed(capsys.readouterr().out)
     assert figures["vgnd_sleep_mv"] == pytest.approx(400.0 - 40.0 * math.log(scale), abs=0.1)
 
 
@@ -63,7 +58,7 @@ def test_trial_off_its_state_is_dropped(tmp_path, monkeypatch, capsys, fault):
     # can leave them
     fake_environment(tmp_path, monkeypatch, **{fault: [settle.START]})
     assert hold.main([]) == 0
-    figures = printed(capsys.readouterr().out)
+    figures = fake_ngspice.printed(capsys.readouterr().out)
     assert figures["dropped_points"] == 1
     assert figures["vgnd_sleep_mv"] == pytest.approx(400.0, abs=0.1)
 

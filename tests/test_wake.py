@@ -226,15 +226,10 @@ def fake_bench(tmp_path, monkeypatch, polarities=(1, 0), netlist=NETLIST, centre
     return run
 
 
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1])
-            for line in text.splitlines() if " = " in line}
-
-
 def test_bench_known_answer(tmp_path, monkeypatch, capsys):
     run = fake_bench(tmp_path, monkeypatch)
     assert wake.main(ARGS) == 0
-    figures = printed(capsys.readouterr().out)
+    figures = fake_ngspice.printed(capsys.readouterr().out)
     held = fake_ngspice.root(wake.GMIN_CUT, centre=0.3)
     working = fake_ngspice.root(1e-15, centre=0.3)
     # both polarities read the same checkerboard files
@@ -270,7 +265,7 @@ def test_gmin_shift_from_a_search_at_the_transient_gmin(tmp_path, monkeypatch, c
     # level 1.4 mV off.
     fake_bench(tmp_path, monkeypatch, junctions=5000, centre=0.302)
     assert wake.main(ARGS) == 0
-    figures = printed(capsys.readouterr().out)
+    figures = fake_ngspice.printed(capsys.readouterr().out)
     held = fake_ngspice.root(wake.GMIN_CUT, centre=0.302, junctions=5000)
     working = fake_ngspice.root(1e-15, centre=0.302, junctions=5000)
     assert figures["vgnd_sleep_mv"] == pytest.approx(1e3 * held, abs=0.1)
