@@ -4,8 +4,9 @@ VGND is held by a source at a trial level, and each trial gives the current that
 pushes into VGND and the current that the footer and clamp take from it, both taken to zero
 gmin. The array's current falls and the clamp's rises nearly exponentially with the level, so
 the logarithm of their ratio is close to a straight line in the level, where the net current
-swings over five decades. The search runs a secant on that logarithm and stops once two trials
-on either side of the root lie close together, or once a third estimate agrees with the last.
+swings over five decades. The search runs a secant on that logarithm, and a quadratic through
+three trials once it has them, and stops once two trials on either side of the root lie close
+together or an estimate from a bracket agrees with the one before it.
 """
 
 import math

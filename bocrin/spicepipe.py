@@ -34,7 +34,12 @@ class Session:
         self.process = subprocess.Popen(
             ["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("echo loaded")
+        try:
+            self.command("echo loaded")
+        except SpiceError:
+            self.process.kill()
+            self.close()
+            raise
 
     def command(self, text):
         """Run one command; return its output lines, failing on any line that voids it."""
