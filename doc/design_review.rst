@@ -64,12 +64,12 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        and the lower figure counts.
      - hold_ncurve prints the held figures; the extraction picks the lower of the Q and QB sweeps
        (pytest cases in both orders).
-     - Exists for the held curve, which runs in CI at every corner and sample as a DC sweep of the
-       swept cell alone with its VGND pin held at the array's settled level. In the CI run of
-       2026-12-25 119 of 120 samples gave a figure and one at ss_cold gave none. After the fix of
-       the fine window every sample of every corner gave one (single-corner runs with 24
-       samples, 2026-12-26). In the earlier runs with both curves the held one set SVNM in
-       every sample. The free curve on the whole array is not built yet as its own row (pending).
+     - Exists. The held curve runs in CI at every corner and sample as a DC sweep of the swept
+       cell alone with its VGND pin held at the array's settled level, which a root search on
+       operating points of the whole array finds. In the CI run named in the section on CI time
+       every one of the 121 runs gave a figure and no trial was dropped. In the earlier runs with
+       both curves the held one set SVNM in every sample, and the free curve is its own row
+       (hold_free_svnm).
    * - R6
      - medium
      - A SLEEP that changes inside the clock's high phase lets a write captured while SLEEP was high
@@ -122,20 +122,19 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        settled VGND would be a simulator artefact.
      - gmin = 1e-15 in the sleep benches, and each prints how far VGND moves when gmin is cut ten
        times more (at most 5 mV).
-     - wake and leakage print vgnd_gmin_shift_mv. The hold bench holds VGND and sweeps it at gmin
-       1e-15 and 1e-14, takes the current to zero gmin, and prints vgnd_gmin_check_mv, what a
-       third sweep at 1e-13 shows the curvature in gmin leaves (at most 5 mV).
-     - Exists. VGND moved 0.18 mV at tt and 0.003 mV at ff_hot in the wake bench and 0.002 mV at
-       ff_hot in the leakage bench. At ss_cold the wake bench's level at gmin 1e-15 lay 12.2 mV
-       from the level taken to 1e-16, over the 5 mV aimed at. The wake bench now holds VGND
-       through the operating point at the level for 1e-16, and VGND then moved at most 0.93 mV
-       from it while the macro slept at gmin 1e-15 (vgnd_sleep_drift_mv; settled at 408.5 mV,
-       wake 0.153 ns, 32 bits read and 512 retained; ``signoff sim signoff/bocrin.toml wake
-       --corner ss_cold`` on commit 8abaa72, and the same figures in the CI run named in the
-       README). In the hold bench the check gave 0.03 to 0.07 mV at ss_cold
-       in 4 samples of a single-corner run, where gmin 1e-15 alone would have put VGND 7 to 32 mV
-       low. Below 1e-15 the
-       whole-array sweeps do not converge reliably (see the failure notes).
+     - wake and leakage print vgnd_gmin_shift_mv. The hold bench takes each held level's currents
+       to zero gmin from 1e-15 and 1e-14 and prints vgnd_gmin_check_mv, what an operating point
+       at 1e-13 shows the curvature in gmin leaves (at most 5 mV).
+     - Exists. In the wake bench the level at gmin 1e-15 lay 0.16 mV from the level taken to 1e-16
+       at tt and at most 0.01 mV at the hot corners, and VGND moved 0.002 mV at ff_hot in the
+       leakage bench. At ss_cold it lay 11.8 to 12.1 mV away (12.2 mV in the former held sweeps of
+       the whole macro), over the 5 mV aimed at, so the wake bench holds VGND through the
+       operating point at the 1e-16 level, found on the hold bench's array deck. VGND then moved
+       at most 0.93 mV from it while the macro slept at 1e-15 (vgnd_sleep_drift_mv; held at
+       408.9 mV, wake 0.153 ns, 32 bits read and 512 retained; ``signoff sim signoff/bocrin.toml
+       wake --corner ss_cold`` on commit b49af59). In the hold bench the check gave 0.02 to
+       0.08 mV at ss_cold in the single-corner runs named in the section on CI time. Below 1e-15
+       the whole-array solutions do not converge reliably (see the failure notes).
    * - R12
      - medium
      - An inverter-chain strobe timer does not slow toward hot as the NMOS read stack does, so the
@@ -304,19 +303,120 @@ memory of one of its ngspice runs. "Before" is a run of commit 9276906 on a fres
 empty HOME), 98 minutes and about 680 CPU minutes in all, timed from its run folders. "After" is
 the CI run named below the table.
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes before
+     - CPU minutes after
+     - Peak memory of a run
+   * - hold_ncurve
+     - 121 (24 samples at five corners, and tt)
+     - 290
+     - 70.4
+     - 1.6 GB
+   * - wake
+     - 5
+     - 120
+     - 34.6
+     - 2.6 GB
+   * - rw_corner
+     - 5, and 5 for the decoder fault before
+     - 68
+     - 54.8
+     - 2.6 GB
+   * - decoder (new), and 5 runs for the decoder fault
+     - 10
+     - none
+     - 1.7
+     - 0.3 GB
+   * - write_ncurve
+     - 120
+     - 51
+     - 7.4
+     - 0.14 GB
+   * - column_bounce (column configuration)
+     - 24
+     - 33
+     - 44.8
+     - 0.7 GB
+   * - rw_full
+     - 1
+     - 24
+     - 36.9
+     - 2.6 GB
+   * - access
+     - 5
+     - 24
+     - 35.8
+     - 2.6 GB
+   * - bounce
+     - 5
+     - 19
+     - 25.6
+     - 2.7 GB
+   * - hold_free
+     - 5
+     - 18
+     - 14.6
+     - 0.07 GB
+   * - sleep_entry
+     - 2
+     - 11
+     - 16.4
+     - 2.6 GB
+   * - power
+     - 1
+     - 10
+     - 15.2
+     - 2.6 GB
+   * - leakage
+     - 1
+     - 8
+     - 14.8
+     - 2.6 GB
+   * - All
+     -
+     - about 680
+     - 373
+     -
+
+"After" is the CI run of 2026-12-26 on commit cc3d27b, on a fresh clone beside the project
+(``.ci/run`` with CI=true and an empty HOME): green, 53 min 2 s. The macro ended SIGNOFF OPEN
+with only the model and sequencer rows open and the decoder fault caught, the column SIGNOFF PASS
+with the layout fault caught. The hold and wake figures are the ngspice CPU time that those
+benches print; the others are the wall time of their run folders.
 
 A bench's CPU minutes are the wall time of each of its run folders, from the deck to the last file
 written, summed; each run is one ngspice process on one core, so the two agree while the machine
-has no more runs than cores. Peak memory is the largest resident size (VmHWM) that the kernel
-recorded for each ngspice process, polled every two seconds during the run.
+has no more runs than cores, as the hold and wake benches, which print both, show. Peak memory is
+the resident size that the kernel recorded for the ngspice processes, polled every two seconds
+during the run (the hold and wake benches print their own), and for write_ncurve and the column
+bench from the single-corner runs named in this section.
+
+The changed benches and the decoder fault went from 495 to 114 CPU minutes. The unchanged
+whole-macro decks took about half as long again a run as in the run before: rw_corner 11 minutes
+against 7, rw_full 37 against 24, access 7 against 5, and the column bench 104 s against 82. Both
+runs start the same decks first, seven whole-macro decks (rw_full, rw_corner and access, the first
+rows of the limits) with the column bench beside them, so the order does not explain it, and the
+cause was not established here. The last benches of the limits' order (wake, leakage, power,
+sleep_entry) started between 37 and 45 minutes and ended the run at 53 minutes.
+
+The run misses the 45 minutes aimed at by 8 minutes. This is the first recorded attempt. What is
+left is mostly the whole-macro transient decks: 200 of the 373 CPU minutes, none of which this
+change touched, with 45 in the column bench and 15 in hold_free. The next steps are the solver
+options of those decks (KLU cut the matrix load of the write N-curve deck by 30 to 40 %; each
+change needs the same old-against-new runs at every corner), and fewer whole-macro decks running
+at once in the first phase.
 
 Memory
 ------
 
 Every whole-macro deck peaks at about 2.7 GB, the hold bench's array deck at 1.6 GB and the
 column bench at 0.7 GB. Seven whole-macro runs at once with the column bench beside them come to
-about 19.3 GB of the 23 GB, so the macro keeps seven jobs and no cap is set. A whole-macro deck
+about 19.3 GB of the 23 GB, and 19 GB were in use when the CI run named above had seven
+whole-macro decks and two column runs going, so the macro keeps seven jobs and no cap is set. A whole-macro deck
 that grows past 3 GB would change that, and the table is the place to see it.
 
 Benches changed for time, old against new
@@ -422,7 +522,8 @@ and in a drop rule that dropped no trial in these runs.
      - 532.696
      - 532.671
 
-Every settled level lies within 1 mV of the swept bench's and every SVNM within 2 mV. The
+Every settled level lies within 1 mV of the swept bench's and every SVNM within 2 mV, and the CI
+run named above gave the new figures again for these samples. The
 largest steps are at ss_cold (0.54 to 0.92 mV), where the array's net current near the level is
 a few tenths of a picoampere. There a fresh operating point and a point of a DC sweep at the same
 held level differ by about 1e-14 A, inside ngspice's convergence tolerances: at 450 mV, sample 1,
@@ -450,7 +551,85 @@ word lines raised: 32 of 32 at every corner on the clean decoder and 28 with the
 822c956, clean and on a patched copy). A run takes about 15 s. The patch is unchanged. The
 function row still runs on the clean macro at every corner.
 
-WAKE_TEXT
+**wake.** The bench no longer sweeps the held VGND on the whole macro. It is a command bench
+that finds the held level, with gmin taken to 1e-16, on the hold bench's array deck with the
+same root search, and starts both whole-macro transients from it. The periphery carries no
+current into VGND in sleep, because the column precharges hold every bitline at VDD, so the array
+alone sets the level, and without mismatch the checkerboard and its inverse settle at the same
+level there. A second, short search at the transient's gmin of 1e-15 gives vgnd_gmin_shift_mv.
+The start checks of R4 and the drift of R11 are kept. Old runs: the deck bench on commit 9276906
+(``signoff sim signoff/bocrin.toml wake``), which ran past its 45-minute limit on this machine
+while other runs shared it, so tt and ss_cold were rerun from the same run decks by ngspice
+without a limit, and at ff_hot, fs_hot and sf_hot only the files of the checkerboard cycle, which
+finished before the limit, were read (the inverse cycle's figures are missing there). New runs:
+``signoff sim signoff/bocrin.toml wake`` on commit 23c6ace at all five corners, and at ss_cold
+again on commit b49af59, whose search at 1e-15 starts from the held level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held level old (mV)
+     - New (mV)
+     - wake_ns old
+     - New
+     - Reads, retained, start states old
+     - New
+     - Drift old (mV)
+     - New (mV)
+   * - tt
+     - 286.0, 286.2
+     - 286.236
+     - 0.0839
+     - 0.0838
+     - 32, 512, 512
+     - 32, 512, 512
+     - 2.183
+     - 2.183
+   * - ss_cold
+     - 408.5, 408.2
+     - 408.930
+     - 0.1528
+     - 0.1532
+     - 32, 512, 512
+     - 32, 512, 512
+     - 0.929
+     - 0.929
+   * - ff_hot
+     - 229.142
+     - 229.136
+     - 0.0655 (checkerboard)
+     - 0.0655
+     - 16, 256, 256 (checkerboard)
+     - 32, 512, 512
+     - 2.767
+     - 2.767
+   * - fs_hot
+     - 32.659
+     - 32.459
+     - 0.0000 (checkerboard)
+     - 0.0000
+     - 16, 256, 256 (checkerboard)
+     - 32, 512, 512
+     - 1.437
+     - 1.435
+   * - sf_hot
+     - 205.079
+     - 205.090
+     - 0.0870 (checkerboard)
+     - 0.0870
+     - 16, 256, 256 (checkerboard)
+     - 32, 512, 512
+     - 1.562
+     - 1.562
+
+The old bench found a level for each polarity (both are given at tt and ss_cold), the new one
+the level of the array alone. Every held level lies within 1 mV of the old one, and every read,
+retention and start count is the same. The wake time at ss_cold moved by 0.4 ps, 0.26 %, with the
+held level 0.4 to 0.7 mV higher. vgnd_gmin_shift_mv, the distance to the level at gmin 1e-15,
+was 12.22 mV at ss_cold in the old bench and 11.84 and 12.09 mV in the two new runs, and at most
+0.19 mV elsewhere. The array search took 3 to 6 trials and dropped none, where the old sweeps at
+ss_cold had dropped one point.
 
 Steps of the whole-macro decks
 ------------------------------

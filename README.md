@@ -35,7 +35,7 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
 Column 15 is the drawn column, simulated from its extraction (capacitance only), and the wire
 loads of the other 15 columns come from the same extraction. Every other block is a schematic.
 The figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run` with `CI=true`
-and an empty HOME, commit 3fd8cfb, 100 min), every row at every corner of its rows and 24
+and an empty HOME, commit cc3d27b, 53 min), every row at every corner of its rows and 24
 mismatch samples where the row asks for them.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
@@ -46,7 +46,7 @@ mismatch samples where the row asks for them.
 | bounce_margin | at least 150 mV | 509.9 mV | fs_hot | up to 731.8 mV |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 543.3 mV | sf_hot | |
-| hold_svnm | at least 80 mV, mean minus 3 sigma | 452.2 mV | sf_hot | tt 553.3, ss_cold 460.2, ff_hot 614.7, fs_hot 650.2 |
+| hold_svnm | at least 80 mV, mean minus 3 sigma | 452.2 mV | sf_hot | tt 553.3, ss_cold 460.4, ff_hot 614.7, fs_hot 650.4 |
 | hold_free_svnm (own row) | at least 80 mV | 740.4 mV | ss_cold | up to 1218.3 mV |
 | hold_sinm (stretch) | at least 20 uA | 146.0 uA | tt | |
 | wake_time | at most 10 ns | 0.153 ns | ss_cold | from 0 |
@@ -57,18 +57,20 @@ mismatch samples where the row asks for them.
 | supply_current | at most 100 uA | 85.9 uA | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
 | sleep_entry_vgnd (own row) | at most 80 mV | 39.3 mV | ff_hot | fs_hot 28.4 |
+| decoder_select (own row) | at least 32 word lines | 32 word lines | all five | |
 | column_bounce_margin (drawn column) | at least 150 mV, mean minus 3 sigma | 596.9 mV | tt, 24 samples | |
 | column_timer_ratio (own row) | at least 1.5 | 4.19 | tt, worst of 24 samples | |
 
-The column configuration runs its 24 mismatch samples at the typical corner only, and the
-macro's bounce_margin row holds the same margin at every corner with this column extracted as
-the macro's column 15. A run of the column bench with 24
-samples at fs_hot, where the read stack is slowest against the timer, gave 450.7 mV and a timer
-ratio of 4.10 (`signoff sim signoff/column.toml column_bounce --corner fs_hot --samples 24`,
-commit 3fd8cfb). The column bench stands for the other 15 columns with one schematic column that
-carries the extracted wiring, its currents taken 15 times. In the same CI run the planted decoder
-fault was caught by the function row (112 of 128 bits at every corner) and the planted layout
-fault by LVS.
+The column configuration runs its 24 mismatch samples at the typical corner only, and the macro's
+bounce_margin row holds the same margin at every corner with this column extracted as the macro's
+column 15. A run of the column bench with 24 samples at fs_hot, where the read stack is slowest
+against the timer, gave 450.7 mV and a timer ratio of 4.10 (`signoff sim signoff/column.toml
+column_bounce --corner fs_hot --samples 24`, commit 3fd8cfb). The column bench stands for the other
+15 columns with one schematic column that carries the extracted wiring, its currents taken 15
+times; the design review, in its section on CI time, sets its margin beside the macro bounce
+bench's at every corner. In the CI run named above the planted decoder fault was caught by the
+decoder_select row, whose bench drives every address of the decoder alone with a write and a read
+phase (28 of 32 word lines at every corner), and the planted layout fault by LVS.
 
 The drawn column is 6.62 um wide and 28.2 um tall, with a 6.62 um by 1.085 um bitcell. It
 passes DRC in KLayout and Magic and LVS in netgen.
@@ -91,17 +93,23 @@ registers moved to the macro supply. Most of the sleep share is junction leakage
 substrate (25.6 of 27.3 nA at ff_hot), which the raised VGND does not cut.
 
 The hold N-curve of the hold_svnm row is the held curve: a DC sweep of the swept cell alone with
-its VGND pin held at the level where the whole array settles for the same corner and sample. The
-free curve (hold_free_svnm) puts the same cell on the whole array's VGND left free, without
+its VGND pin held at the level where the whole array settles for the same corner and sample. That
+level comes from a root search on operating points of the whole array with VGND held, each taken
+to zero gmin, in ngspice's pipe mode: the logarithm of the array's current over the footer's is
+nearly straight in the level, so two to seven trials found it in the CI run named above. The free
+curve (hold_free_svnm) puts the same cell on the whole array's VGND left free, without
 mismatch. Its margin is larger, because the swept cell's own crowbar current lifts the free VGND
 by up to 930 mV. The runs at the crossings outside the sign-off corners are in doc/crossings.rst.
 
-The wake bench holds VGND through its sleep operating point at the level where the array's
-current crosses zero with gmin taken to 1e-16 from two held sweeps, and VGND then moved at most
-0.93 mV from it while asleep at ss_cold. In the same run one point of a held sweep at ss_cold
-converged only through ngspice's transient fallback, to a state that no solution at its held
-VGND can give; the post script dropped it (vgnd_sweep_dropped = 1), which `signoff` reports as a
-note on the wake bench.
+The wake bench holds VGND through its sleep operating point at the array's settled level with
+gmin taken to 1e-16, which it finds with the same search on the hold bench's array deck: in sleep
+the column precharges hold every bitline at VDD, so the array alone sets the level. In the CI run
+named above VGND then moved at most 0.93 mV from it while asleep at ss_cold and at most 2.77 mV at
+any corner (ff_hot).
+
+The write N-curve bench sweeps each storage node on a 40 mV grid and fills in the 5 mV grid only
+around sign changes and current minima and wherever the current is below 1 uA, so its figures
+come from the same points as a full 5 mV sweep.
 
 The model, the sequencer and its flow and the datasheet are not built yet, and their rows are
 listed in `signoff/pending`.
@@ -113,6 +121,10 @@ Two commands do all set-up, on a machine with ngspice, the sky130A kit under `PD
 
     make sim     # builds the Python environment, runs rw_full at tt and prints its figures
     make test    # pytest, then signoff run on the macro and on the drawn column
+
+`make test` took 53 minutes in the CI run named above, on this machine's eight cores: the macro
+on seven and the drawn column on the eighth. The design review gives the CPU minutes and peak
+memory of each bench.
 
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, `make block
 DECK=benches/blocks/control.sp CORNER=tt` one block deck, and `make tables` the gm/ID, leakage
