@@ -4,6 +4,10 @@
 .include macro.inc
 .include stim/bounce.inc
 .param vdd=1.8
+
+* KLU in place of ngspice's default solver, which spent most of a whole-macro transient
+* factoring the matrix (rw_corner at tt: 45 s of factoring against 5 s with KLU over 70 ns)
+.option klu
 .csparam supply={vdd}
 .param bounce=0.15
 .param tsense=3n

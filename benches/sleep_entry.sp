@@ -5,6 +5,10 @@
 .include stim/sleep_entry.inc
 .param vdd=1.8
 
+* KLU in place of ngspice's default solver, which spent most of a whole-macro transient
+* factoring the matrix (rw_corner at tt: 45 s of factoring against 5 s with KLU over 70 ns)
+.option klu
+
 * supplies through 2 ohm
 VSUPPLY vdd_drive 0 {vdd}
 RVDD vdd_drive vdd 2

@@ -627,3 +627,21 @@ Fix: the bench searches for the level at 1e-15 on its own, with one operating po
 sweeps' 12.22 and 0.19 mV (commit 23c6ace, where the search started from the bracket's
 estimate; it now starts from the held level). The hold bench no longer prints its working-gmin
 level, for the same reason.
+
+Whole-macro transients on ngspice's default solver
+--------------------------------------------------
+
+Seen in the CI run of 2026-12-26 on commit cc3d27b: the whole-macro transient decks took 200 of
+its 373 CPU minutes. A 70 ns stretch of rw_corner at tt spent 186 s in the transient, 45 s of it
+factoring the matrix and 41 s loading the devices, after 80 s of reading and expanding the
+netlist.
+
+Cause: these decks ran on ngspice's default sparse solver, while the sleep and N-curve decks
+already took KLU. With KLU the same stretch took 41 s (5 s factoring, 27 s loading), with the
+same 544 accepted time points.
+
+Fix: rw_full, rw_corner, access, bounce and sleep_entry take ``.option klu``. The power and
+leakage decks stay on the default solver: with KLU both stopped at their nodesets ("KLU mode
+cannot create a new element", then "doAnalyses: out of memory"), because KLU cannot add a matrix
+element for a nodeset on a node that has none. The old and new decks are compared in the
+design review's section on CI time.
