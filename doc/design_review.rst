@@ -66,7 +66,7 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        (pytest cases in both orders).
      - Exists. The held curve runs in CI at every corner and sample as a DC sweep of the swept
        cell alone with its VGND pin held at the array's settled level, which a root search on
-       operating points of the whole array finds. In the CI run named in the section on CI time
+       operating points of the whole array finds. In both CI runs named in the section on CI time
        every one of the 121 runs gave a figure and no trial was dropped. In the earlier runs with
        both curves the held one set SVNM in every sample, and the free curve is its own row
        (hold_free_svnm).
@@ -286,8 +286,8 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        the 23 GB of a machine with no swap, and a run killed by the kernel fails its row.
      - Peak memory by bench in the CPU table, and the number of whole-macro runs at once capped
        by memory where the table shows a risk.
-     - Peak memory of every bench in the CI run named below, polled from the kernel's record of
-       each ngspice process.
+     - Peak memory of every bench in the second CI run named below, polled from the kernel's
+       record of each ngspice process.
      - Exists. See the section on CI time below.
 
 
@@ -299,9 +299,8 @@ Where the time goes
 
 CI runs the two configurations side by side: the macro on seven cores and the drawn column on the
 eighth. The table gives the CPU minutes of each bench, summed over its runs, and the peak resident
-memory of one of its ngspice runs. "Before" is a run of commit 9276906 on a fresh clone (CI=true,
-empty HOME), 98 minutes and about 680 CPU minutes in all, timed from its run folders. "After" is
-the CI run named below the table.
+memory of one of its ngspice runs, before the change and in two recorded attempts, which are
+named below the table.
 
 .. list-table::
    :header-rows: 1
@@ -309,114 +308,142 @@ the CI run named below the table.
    * - Bench
      - Runs
      - CPU minutes before
-     - CPU minutes after
+     - First attempt
+     - Second attempt
      - Peak memory of a run
    * - hold_ncurve
      - 121 (24 samples at five corners, and tt)
      - 290
      - 70.4
+     - 102.1
      - 1.6 GB
    * - wake
      - 5
      - 120
      - 34.6
+     - 41.3
      - 2.6 GB
    * - rw_corner
      - 5, and 5 for the decoder fault before
      - 68
      - 54.8
-     - 2.6 GB
+     - 24.0
+     - 2.7 GB
    * - decoder (new), and 5 runs for the decoder fault
      - 10
      - none
      - 1.7
+     - 2.3
      - 0.3 GB
    * - write_ncurve
      - 120
      - 51
      - 7.4
+     - 10.1
      - 0.14 GB
    * - column_bounce (column configuration)
      - 24
      - 33
      - 44.8
+     - 62.9
      - 0.7 GB
    * - rw_full
      - 1
      - 24
      - 36.9
-     - 2.6 GB
+     - 16.1
+     - 2.7 GB
    * - access
      - 5
      - 24
      - 35.8
-     - 2.6 GB
+     - 18.7
+     - 2.7 GB
    * - bounce
      - 5
      - 19
      - 25.6
+     - 21.1
      - 2.7 GB
    * - hold_free
      - 5
      - 18
      - 14.6
-     - 0.07 GB
+     - 19.0
+     - 0.06 GB
    * - sleep_entry
      - 2
      - 11
      - 16.4
-     - 2.6 GB
+     - 5.6
+     - 2.7 GB
    * - power
      - 1
      - 10
      - 15.2
+     - 16.7
      - 2.6 GB
    * - leakage
      - 1
      - 8
      - 14.8
+     - 15.8
      - 2.6 GB
    * - All
      -
      - about 680
      - 373
+     - 355
+     -
+   * - CI wall time
+     -
+     - 98 min
+     - 53 min 2 s
+     - 45 min 45 s
      -
 
-"After" is the CI run of 2026-12-26 on commit cc3d27b, on a fresh clone beside the project
-(``.ci/run`` with CI=true and an empty HOME): green, 53 min 2 s. The macro ended SIGNOFF OPEN
-with only the model and sequencer rows open and the decoder fault caught, the column SIGNOFF PASS
-with the layout fault caught. The hold and wake figures are the ngspice CPU time that those
-benches print; the others are the wall time of their run folders.
+"Before" is a run of commit 9276906 on a fresh clone (CI=true, empty HOME), timed from its run
+folders. The first attempt is the CI run of 2026-12-26 on commit cc3d27b, with the hold, wake and
+write N-curve benches changed and the decoder fault on its own bench. The second is the CI run of
+2026-12-26 on commit 14b876b, with the whole-macro transient decks on KLU as well. Both ran
+``.ci/run`` with CI=true and an empty HOME on a fresh clone beside the project, and both were
+green: the macro SIGNOFF OPEN with only the model and sequencer rows open and the decoder fault
+caught, the column SIGNOFF PASS with the layout fault caught. The hold, wake and hold_free figures
+are the ngspice CPU time that those benches print; the others are the wall time of their run
+folders. Peak memory comes from the second attempt.
 
 A bench's CPU minutes are the wall time of each of its run folders, from the deck to the last file
 written, summed; each run is one ngspice process on one core, so the two agree while the machine
 has no more runs than cores, as the hold and wake benches, which print both, show. Peak memory is
-the resident size that the kernel recorded for the ngspice processes, polled every two seconds
-during the run (the hold and wake benches print their own), and for write_ncurve and the column
-bench from the single-corner runs named in this section.
+the largest resident size that the kernel recorded for a bench's ngspice processes, polled every
+two seconds during the second attempt; the hold and wake benches print their own, and agree.
 
-The changed benches and the decoder fault went from 495 to 114 CPU minutes. The unchanged
-whole-macro decks took about half as long again a run as in the run before: rw_corner 11 minutes
-against 7, rw_full 37 against 24, access 7 against 5, and the column bench 104 s against 82. Both
-runs start the same decks first, seven whole-macro decks (rw_full, rw_corner and access, the first
-rows of the limits) with the column bench beside them, so the order does not explain it, and the
-cause was not established here. The last benches of the limits' order (wake, leakage, power,
-sleep_entry) started between 37 and 45 minutes and ended the run at 53 minutes.
+In the first attempt the changed benches and the decoder fault went from 495 to 114 CPU minutes,
+but the unchanged whole-macro decks took about half as long again a run as in the run before
+(rw_corner 11 minutes against 7, rw_full 37 against 24, access 7 against 5, and the column bench
+104 s against 82), and the run took 53 minutes. Both runs start the same decks first, seven
+whole-macro decks (rw_full, rw_corner and access, the first rows of the limits) with the column
+bench beside them, so the order does not explain it, and the cause was not established here. Most
+of each of those transients went into factoring the matrix with ngspice's default solver, so the
+second attempt put five of them on KLU (see below): rw_full came down from 37 to 16 minutes and
+rw_corner from 55 to 24.
 
-The run misses the 45 minutes aimed at by 8 minutes. This is the first recorded attempt. What is
-left is mostly the whole-macro transient decks: 200 of the 373 CPU minutes, none of which this
-change touched, with 45 in the column bench and 15 in hold_free. The next steps are the solver
-options of those decks (KLU cut the matrix load of the write N-curve deck by 30 to 40 %; each
-change needs the same old-against-new runs at every corner), and fewer whole-macro decks running
-at once in the first phase.
+The second attempt took 45 min 45 s, 45 s over the 45 minutes aimed at. The CPU moved rather
+than shrank in places: with the whole-macro decks done sooner, the hold runs shared the machine
+with the bounce and column runs and took 102 CPU minutes against 70, and the column bench 63
+against 45. The end of the run is set by power and leakage, the two whole-macro decks still on
+the default solver: their rows come late in the order in which the runs start, so they started
+at 29 minutes, and they ran 16 minutes each. Putting them on KLU needs their nodesets mended
+first, since KLU stopped at a nodeset on a node that has no matrix element; that is the next
+attempt, with the same old-against-new runs.
 
 Memory
 ------
 
 Every whole-macro deck peaks at about 2.7 GB, the hold bench's array deck at 1.6 GB and the
 column bench at 0.7 GB. Seven whole-macro runs at once with the column bench beside them come to
-about 19.3 GB of the 23 GB, and 19 GB were in use when the CI run named above had seven
-whole-macro decks and two column runs going, so the macro keeps seven jobs and no cap is set. A whole-macro deck
+about 19.3 GB of the 23 GB, and 19 GB were in use when the first attempt had seven whole-macro
+decks and two column runs going, so the macro keeps seven jobs and no cap is set. A whole-macro deck
 that grows past 3 GB would change that, and the table is the place to see it.
 
 Benches changed for time, old against new
@@ -631,13 +658,86 @@ was 12.22 mV at ss_cold in the old bench and 11.84 and 12.09 mV in the two new r
 0.19 mV elsewhere. The array search took 3 to 6 trials and dropped none, where the old sweeps at
 ss_cold had dropped one point.
 
-Steps of the whole-macro decks
-------------------------------
+Solver of the whole-macro decks
+-------------------------------
 
-The transient decks (rw_full, rw_corner, access, bounce, power, sleep_entry) save only the nodes
-that their post scripts read and step at most 100 or 200 ps. Their time goes into the edges of
-each cycle, where ngspice takes steps of about 20 ps whatever the maximum, so a longer maximum
-step would save little and move timing figures. They were left as they were.
+The transient decks rw_full, rw_corner, access, bounce and sleep_entry now take KLU in place of
+ngspice's default sparse solver, which spent most of each transient factoring the matrix (see
+the failure notes). The power and leakage decks stay on the default solver, because KLU cannot
+take their nodesets. The decks save only the nodes that their post scripts read and step at most
+100 or 200 ps, and their time goes into the edges of each cycle, where ngspice takes steps of
+about 20 ps whatever the maximum, so their steps were left as they were.
+
+Old runs: the CI run of 2026-12-26 on commit cc3d27b. New runs: ``signoff sim
+signoff/bocrin.toml rw_full rw_corner access bounce sleep_entry`` at every corner of their rows,
+with the decks of commit 14b876b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_hot
+   * - rw_full bits, old / new
+     - 512 / 512
+     -
+     -
+     -
+     -
+   * - rw_corner bits, old / new
+     - 128 / 128
+     - 128 / 128
+     - 128 / 128
+     - 128 / 128
+     - 128 / 128
+   * - access_ns, old / new
+     - 1.7444 / 1.7464
+     - 2.8029 / 2.8029
+     - 1.5223 / 1.5222
+     - 2.3467 / 2.3467
+     - 2.1013 / 2.1013
+   * - access vgnd_peak_mv, old / new
+     - 32.47 / 32.46
+     - 23.19 / 23.37
+     - 39.27 / 39.62
+     - 28.46 / 27.76
+     - 31.80 / 31.31
+   * - bounce brl_margin_mv, old / new
+     - 731.759 / 731.758
+     - 643.504 / 645.534
+     - 682.717 / 683.213
+     - 509.933 / 510.157
+     - 622.857 / 623.332
+   * - bounce bits, old / new
+     - 64 / 64
+     - 64 / 64
+     - 64 / 64
+     - 64 / 64
+     - 64 / 64
+   * - sleep_entry bits, old / new
+     -
+     -
+     - 32 / 32
+     - 32 / 32
+     -
+   * - sleep_entry read_vgnd_peak_mv, old / new
+     -
+     -
+     - 39.302 / 39.449
+     - 28.448 / 28.330
+     -
+
+The second attempt's CI run gave the new figures again. Every bit count is the same. The access
+time moved by 2 ps at tt (0.1 %) and by at most 0.1 ps
+elsewhere, the bounce margins by at most 2.0 mV (0.3 %, ss_cold), and the sleep-entry VGND peak
+by at most 0.15 mV (0.4 %). The access bench's VGND peak, which no row judges, moved by up to
+0.70 mV (2.5 %, fs_hot): it is the largest value at the time points of a 100 ps maximum step, and
+the two solvers place those points a little differently. The new deck at fs_hot with a 5 ps
+maximum step, run by hand up to 90 ns, gave 28.58 mV, so at 100 ps both read the peak low, the
+old deck by 0.12 mV and the new one by 0.82 mV.
 
 Column bench against the macro's bounce bench
 ----------------------------------------------

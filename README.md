@@ -35,7 +35,7 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
 Column 15 is the drawn column, simulated from its extraction (capacitance only), and the wire
 loads of the other 15 columns come from the same extraction. Every other block is a schematic.
 The figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run` with `CI=true`
-and an empty HOME, commit cc3d27b, 53 min), every row at every corner of its rows and 24
+and an empty HOME, commit 14b876b, 46 min), every row at every corner of its rows and 24
 mismatch samples where the row asks for them.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
@@ -43,7 +43,7 @@ mismatch samples where the row asks for them.
 | function_typical | at least 512 bits | 512 bits | tt | |
 | function | at least 128 bits | 128 bits | all five | |
 | access | at most 5 ns | 2.803 ns | ss_cold | from 1.522 ns |
-| bounce_margin | at least 150 mV | 509.9 mV | fs_hot | up to 731.8 mV |
+| bounce_margin | at least 150 mV | 510.2 mV | fs_hot | up to 731.8 mV |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 543.3 mV | sf_hot | |
 | hold_svnm | at least 80 mV, mean minus 3 sigma | 452.2 mV | sf_hot | tt 553.3, ss_cold 460.4, ff_hot 614.7, fs_hot 650.4 |
@@ -56,7 +56,7 @@ mismatch samples where the row asks for them.
 | sleep_current (stretch) | at most 2 uA | 0.125 uA | ff_hot | |
 | supply_current | at most 100 uA | 85.9 uA | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
-| sleep_entry_vgnd (own row) | at most 80 mV | 39.3 mV | ff_hot | fs_hot 28.4 |
+| sleep_entry_vgnd (own row) | at most 80 mV | 39.4 mV | ff_hot | fs_hot 28.3 |
 | decoder_select (own row) | at least 32 word lines | 32 word lines | all five | |
 | column_bounce_margin (drawn column) | at least 150 mV, mean minus 3 sigma | 596.9 mV | tt, 24 samples | |
 | column_timer_ratio (own row) | at least 1.5 | 4.19 | tt, worst of 24 samples | |
@@ -122,7 +122,7 @@ Two commands do all set-up, on a machine with ngspice, the sky130A kit under `PD
     make sim     # builds the Python environment, runs rw_full at tt and prints its figures
     make test    # pytest, then signoff run on the macro and on the drawn column
 
-`make test` took 53 minutes in the CI run named above, on this machine's eight cores: the macro
+`make test` took 45 min 45 s in the CI run named above, on this machine's eight cores: the macro
 on seven and the drawn column on the eighth. The design review gives the CPU minutes and peak
 memory of each bench.
 
