@@ -40,13 +40,8 @@ MAX_GMIN_SHIFT = 5e-3
 # current. Such trials are simulator artefacts, so they are dropped, counted and retried nearby.
 MIN_SPLIT = 0.5
 
-# a sign of the array's current counts once it leaves this band (A)
-HYSTERESIS_A = 1e-14
-
-# points of the shortest sweep of a held-grid bench
-MIN_SWEEP_POINTS = 5
-
-# the points on either side of a crossing may be this many steps apart after dropped points
+# the points on either side of a crossing of a held grid (the free-curve bench) may be this many
+# steps apart after dropped points
 MAX_GAP = 3
 
 # A trial whose weakest cell is split by more than the cell voltage VDD - VGND, with this much to
@@ -82,35 +77,6 @@ def check_log(text, deck):
     for line in text.splitlines():
         if ERROR.match(line):
             raise HoldError(f"{deck}: {line.strip()}")
-
-
-def settled_level(level, current, name="sweep", kept=None):
-    """VGND at which the array's net current into the held VGND falls through zero.
-
-    The current must start positive, where the cells leak into VGND more than the clamp and
-    footer take, and cross zero exactly once, downwards, inside the sweep. kept gives the index
-    in the whole sweep of each point passed in, and the crossing must then lie between two points
-    at most MAX_GAP steps apart.
-    """
-    level = np.asarray(level, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if len(level) < MIN_SWEEP_POINTS or np.any(np.diff(level) <= 0):
-        raise HoldError(f"{name}: the VGND sweep is not a rising series of at least "
-                        f"{MIN_SWEEP_POINTS} points with every cell in its state")
-    crossings = ncurve.zero_crossings(level, current, HYSTERESIS_A)
-    if not crossings:
-        raise HoldError(f"{name}: the array's current does not cross zero between "
-                        f"{level[0]:.3f} and {level[-1]:.3f} V")
-    if len(crossings) > 1 or crossings[0][1] != -1:
-        found = ", ".join(f"{v:.4f} V {'up' if d > 0 else 'down'}" for v, d in crossings)
-        raise HoldError(f"{name}: expected one downward zero crossing, found {found}")
-    crossing = crossings[0][0]
-    if kept is not None:
-        below = min(max(int(np.searchsorted(level, crossing)) - 1, 0), len(level) - 2)
-        if kept[below + 1] - kept[below] > MAX_GAP:
-            raise HoldError(f"{name}: the crossing at {crossing:.4f} V lies among more than "
-                            f"{MAX_GAP - 1} points dropped for a cell off its state")
-    return crossing
 
 
 def at_gmin(currents, gmins, target):

@@ -2,7 +2,6 @@ import json
 import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 import fake_ngspice
@@ -94,25 +93,6 @@ def test_weakest_split_signs_the_checkerboard(flipped, expected):
     values["xswept.q"] = 0.5
     # the swept cell (column 15, row 15) stores 0: its split is QB - Q
     assert hold.weakest_split(values) == pytest.approx(expected, abs=1e-9)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_settled_level_known_answer(order):
-    level = np.linspace(0.0, 0.8, 401)
-    current = 3e-12 * (np.exp((0.25 - level) / 0.08) - 1)
-    # a sweep given downwards is not a rising series and must fail
-    if order < 0:
-        with pytest.raises(hold.HoldError):
-            hold.settled_level(level[::-1], current[::-1])
-    else:
-        assert hold.settled_level(level, current) == pytest.approx(0.25, abs=2e-4)
-
-
-def test_rising_current_fails():
-    level = np.linspace(0.0, 0.8, 401)
-    current = -3e-12 * (np.exp((0.25 - level) / 0.08) - 1)
-    with pytest.raises(hold.HoldError, match="downward"):
-        hold.settled_level(level, current)
 
 
 def test_deck_text_sets_one_param(tmp_path):
