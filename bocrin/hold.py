@@ -127,14 +127,7 @@ class ArrayDeck:
         self.session.command(f"alter vhold dc={level!r}")
         log = self.session.command("op")
         fallback = any(TRANSIENT_OP.search(line) for line in log)
-        values = {}
-        for line in self.session.command("print all"):
-            match = spicepipe.VALUE.match(line)
-            if match:
-                try:
-                    values[match.group(1).lower()] = float(match.group(2))
-                except ValueError:
-                    raise HoldError(f"unreadable operating point value: {line.strip()}") from None
+        values = self.session.printed("print all")
         try:
             footer = values["vfooter#branch"]
             held = values["vhold#branch"]

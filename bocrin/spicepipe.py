@@ -66,21 +66,18 @@ class Session:
                 raise SpiceError(f"'{text}': {line.strip()}")
         return lines
 
-    def values(self, names):
-        """Print the named scalars of the current plot and return them as floats."""
-        wanted = {name.lower() for name in names}
+    def printed(self, text):
+        """Run a print command; return every "name = number" line of its output as a float, by
+        name in lower case."""
         found = {}
-        for line in self.command("print " + " ".join(names)):
+        for line in self.command(text):
             match = VALUE.match(line)
-            if match and match.group(1).lower() in wanted:
+            if match:
                 try:
                     found[match.group(1).lower()] = float(match.group(2))
                 except ValueError as error:
                     raise SpiceError(f"unreadable value in '{line.strip()}'") from error
-        missing = wanted - set(found)
-        if missing:
-            raise SpiceError(f"ngspice printed no value for {', '.join(sorted(missing))}")
-        return {name: found[name.lower()] for name in names}
+        return found
 
     def close(self):
         """Quit ngspice and return its exit status."""
