@@ -136,12 +136,18 @@ class ArrayDeck:
         self.points[level, gmin] = (held + footer, footer, weakest_split(values), fallback)
         return self.points[level, gmin]
 
+    def kept(self, level, gmin):
+        """Whether the operating point at level and gmin has every cell in its state, split by no
+        more than the cell voltage, and came without the transient fallback."""
+        _, _, split, fallback = self.points[level, gmin]
+        most = float("inf") if self.vdd is None else self.vdd - level + SPLIT_SLACK
+        return MIN_SPLIT <= split <= most and not fallback
+
     def trial(self, level):
         """A settle.Trial at level: both currents taken from the two lower values of gmin to the
         target gmin, zero unless given."""
         solved = [self.solve(level, gmin) for gmin in GMIN[:2]]
-        most = float("inf") if self.vdd is None else self.vdd - level + SPLIT_SLACK
-        kept = all(MIN_SPLIT <= split <= most and not fallback for _, _, split, fallback in solved)
+        kept = all(self.kept(level, gmin) for gmin in GMIN[:2])
         if not kept:
             self.dropped += 1
         array = float(at_gmin([point[0] for point in solved], GMIN[:2], self.target))

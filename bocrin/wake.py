@@ -175,8 +175,8 @@ def working_level(deck, start):
     def trial(level):
         if (level, GMIN) not in deck.points:
             deck.solve(level, GMIN)
-        array, footer, split, fallback = deck.points[level, GMIN]
-        return settle.Trial(level, array, footer, split >= hold.MIN_SPLIT and not fallback)
+        array, footer, _, _ = deck.points[level, GMIN]
+        return settle.Trial(level, array, footer, deck.kept(level, GMIN))
 
     level, _, trials = settle.settle(trial, start=start)
     return level, sum(not trial.kept for trial in trials)
@@ -242,7 +242,7 @@ def main(argv=None):
         array_text = hold.deck_text(args.array, header, netlist, params)
         (folder / "hold_array.sp").write_text(on_netlist(array_text, cells))
         with spicepipe.Session(folder / "hold_array.sp", folder / "hold_array.log") as session:
-            deck = hold.ArrayDeck(session, target=GMIN_CUT)
+            deck = hold.ArrayDeck(session, target=GMIN_CUT, vdd=vdd)
             array = hold.array_figures(deck, vdd)
             held = array["vgnd_settled_v"]
             working, dropped = working_level(deck, held)
