@@ -16,12 +16,15 @@
 * simulated. The column's VGND pin hangs on a 0 V source, and a current source beside it draws 15
 * times that current into the footer's VGND, as benches/column_bounce.sp does for its other
 * columns, so the footer carries 16 columns that read the same row at the same BRL voltage.
+* While one device is shifted for its sensitivity, IOTHERS holds the other columns at their
+* nominal current in place of FOTHERS, since each device has its own mismatch draw.
 .subckt model_column_read BRL SO VGND VDD
 XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD
 + 0 VDD 0 VDD 0 SO BL BLB BRL VDD vgnd_column 0 bocrin_column_far
 VCOLUMN VGND vgnd_column 0
 FOTHERS VGND 0 VCOLUMN 15
+IOTHERS VGND 0 0
 XFOOTER 0 VGND VDD 0 bocrin_footer
 
 * Cell nodes under their extracted and schematic names. Each 0 V source ties the name that the
@@ -143,6 +146,7 @@ XZERO brl_zero so_zero vgnd_zero vdd model_column_read
 .nodeset v(xzero.xcol.xcolumn_xcell15_q)=0 v(xzero.xcol.xcolumn_xcell15_qb)={vdd}
 
 .save v(brl) i(vone) i(vzero) v(vdd) v(so_one) v(vgnd_one) v(vgnd_zero)
++ i(v.xone.vcolumn) i(v.xzero.vcolumn)
 + v(xone.xcol.xcolumn_xcell0_q) v(xone.xcol.xcolumn_xcell0_qb)
 + v(xone.xcol.xcolumn_xcell1_q) v(xone.xcol.xcolumn_xcell1_qb)
 + v(xone.xcol.xcolumn_xcell2_q) v(xone.xcol.xcolumn_xcell2_qb)
@@ -298,9 +302,17 @@ echo "-2 0 0 $&shift" >> sense.txt
 destroy
 
 * both read currents at that trip point, then their shifts with each device of the read stack
-* and keeper shifted in one of the copies
+* and keeper shifted in one of the copies, the other columns held at their nominal current
 alter vservo dc = 0
 alter vbrl dc = $&trip
+op
+let others_one = 15 * i(v.xone.vcolumn)
+let others_zero = 15 * i(v.xzero.vcolumn)
+alter @f.xone.fothers[gain] = 0
+alter @f.xzero.fothers[gain] = 0
+alter @i.xone.iothers[dc] = $&others_one
+alter @i.xzero.iothers[dc] = $&others_zero
+destroy
 op
 wrdata op_cells.txt v(vdd) $cells
 let nominal_one[0] = i(vone)
@@ -328,6 +340,10 @@ let shift_one = i(vone) - nominal_one
 let shift_zero = i(vzero) - nominal_zero
 echo "-2 0 0 $&shift_one $&shift_zero" >> currents.txt
 destroy
+alter @f.xone.fothers[gain] = 15
+alter @f.xzero.fothers[gain] = 15
+alter @i.xone.iothers[dc] = 0
+alter @i.xzero.iothers[dc] = 0
 
 * BRL capacitance: BRL from VDD down to 150 mV below the trip point and back at the same rate
 * The charge includes the extracted BRL wiring and its coupling, the drains of the 16 read
