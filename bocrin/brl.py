@@ -63,7 +63,8 @@ CHARGE_AGREEMENT = 0.25
 # a ramp edge's time point, as a fraction of the fall time
 EDGE_TOLERANCE = 1e-3
 
-# a device restored after its shift gives back the nominal figure within this (V, A)
+# A device restored after its shift gives back the nominal figure within this (V, A). The current
+# of the copy that holds no shifted device must stay within it too.
 RESTORED_TRIP = 1e-6
 RESTORED_CURRENT = 1e-10
 

@@ -213,13 +213,8 @@ def test_spot_check_at_another_level_fails(tmp_path):
 
 # sensitivities
 
-DEVICES = None
-
-
 def devices():
-    global DEVICES
-    DEVICES = DEVICES or brl.find_devices(CASES / "extracted_column.spice")
-    return DEVICES
+    return brl.find_devices(CASES / "extracted_column.spice")
 
 
 def test_sense_known_answer():
