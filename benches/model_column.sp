@@ -239,7 +239,9 @@ set cells = ( "v(xone.xcol.xcolumn_xcell0_q)" "v(xone.xcol.xcolumn_xcell0_qb)"
 * the sense inverter has so little current at ss_cold that SO lagged even a ramp of 10 us each
 * way. At 1.22 V it crossed half the supply at 655 mV going up and at 429 mV going down, the mean
 * of the two missed the trip point by about 13 mV, and i_zero, which follows SO through the
-* keeper, was off as well. The DC sweep is therefore kept.
+* keeper, was off as well. The DC sweep is therefore kept, and at the spot checks it lies within
+* 3 ppm of the operating points at tt and ss_cold. All these figures come from hand runs of this
+* deck and its ramp variant with the sign-off headers of tt and ss_cold.
 foreach supply $supplies
   alter vsupply dc = $supply
   dc vbrl 0 $brl_stop $brl_step
