@@ -152,15 +152,19 @@ def write_far_column_nodes(name, prefix):
     The schematic column has hierarchical nodes (xcol15.xcolumn.xcell0.q) and the extracted one
     flat nodes (xcol15.xcolumn_xcell0_q). In either netlist one name is a real node and the other
     a new node that the source ties to it, so probes and nodesets in either form reach the cell
-    and no current flows.
+    and no current flows. A resistor across each source gives the new node a diagonal matrix
+    element, which KLU needs for a nodeset there and cannot add after setup; the source holds
+    zero volts across it, so it carries no current.
     """
     lines = [HEADER + "* %s: column 15 cell nodes under their schematic and extracted names"
              % name]
     for row in range(ROWS):
         for node in ("q", "qb"):
+            names = (prefix, BITS - 1, row, node, prefix, BITS - 1, row, node)
             lines.append("V%s%d_%s %s.xcol%d.xcolumn.xcell%d.%s %s.xcol%d.xcolumn_xcell%d_%s 0"
-                         % (node, BITS - 1, row, prefix, BITS - 1, row, node,
-                            prefix, BITS - 1, row, node))
+                         % ((node, BITS - 1, row) + names))
+            lines.append("R%s%d_%s %s.xcol%d.xcolumn.xcell%d.%s %s.xcol%d.xcolumn_xcell%d_%s 1k"
+                         % ((node, BITS - 1, row) + names))
     write_include(name, lines)
 
 

@@ -641,7 +641,38 @@ already took KLU. With KLU the same stretch took 41 s (5 s factoring, 27 s loadi
 same 544 accepted time points.
 
 Fix: rw_full, rw_corner, access, bounce and sleep_entry take ``.option klu``. The power and
-leakage decks stay on the default solver: with KLU both stopped at their nodesets ("KLU mode
+leakage decks stayed on the default solver at first: with KLU both stopped at their nodesets ("KLU mode
 cannot create a new element", then "doAnalyses: out of memory"), because KLU cannot add a matrix
-element for a nodeset on a node that has none. The old and new decks are compared in the
-design review's section on CI time.
+element for a nodeset on a node that has none (see the power bench's start state below). The
+old and new decks are compared in the design review's section on CI time.
+
+Power bench started with the drawn column metastable
+----------------------------------------------------
+
+Seen when the power deck was first run on KLU (``signoff sim signoff/bocrin.toml power --corner
+tt``): the supply current rose from 85.95 to 88.31 uA, and the column block's write energy from
+0.81 to 0.98 pJ. The initial transient solution of the CI run of 2026-12-26 on commit 3fb0ec5
+shows why. On the default solver the operating point fell into dynamic gmin stepping, and every
+cell of column 15 started at 0.71 V on both nodes, while columns 0 to 14 held their checkerboard.
+
+Cause: column 15 is the extracted column, whose cell nodes have flat names. The nodesets reach
+them through the hierarchical names, which hang on zero-volt sources alone (benches/stimulus.py,
+far_column_nodes). Such a node has no diagonal matrix element, so the nodeset had nothing to act
+on, and KLU refused it outright. Until the first write of each row, column 15 carried through
+current and its cells resolved at random, so some of the measured writes did not flip a cell.
+
+Fix: a 1 kohm resistor across each of those sources gives the node its diagonal element. The
+source holds zero volts across it, so it carries no current. With it and KLU the operating point
+converges without gmin stepping, all 256 cells start in their state, and the power bench takes
+4.4 CPU minutes in place of about 16. The wake bench, which holds the same nodes through its
+keepers, gives the same figures as before at tt (``signoff sim signoff/bocrin.toml wake --corner
+tt``: every figure equal to the CI run's).
+
+KLU on the leakage deck
+-----------------------
+
+Tried with the fix above: at tt and at ff_hot the leakage deck's operating point on KLU fell into
+dynamic gmin stepping, which drops the nodesets, and the post script failed the run with 252
+cells off their start state. Its tolerances are tighter than the other decks' (reltol 1e-5,
+abstol 1e-15), and on the default solver the same operating point converges directly. The
+leakage deck therefore stays on the default solver.
