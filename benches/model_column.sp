@@ -18,9 +18,9 @@
 * columns, so the footer carries 16 columns that read the same row at the same BRL voltage.
 * While one device is shifted for its sensitivity, IOTHERS holds the other columns at their
 * nominal current in place of FOTHERS, since each device has its own mismatch draw.
-.subckt model_column_read BRL SO VGND VDD
+.subckt model_column_read BRL SO VGND VDD WRL
 XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WRL
 + 0 VDD 0 VDD 0 SO BL BLB BRL VDD vgnd_column 0 bocrin_column_far
 VCOLUMN VGND vgnd_column 0
 FOTHERS VGND 0 VCOLUMN 15
@@ -106,8 +106,12 @@ VSERVO servo 0 0
 * row 15 holding 1 and holding 0, each on its own footer and sharing BRL
 VONE brl brl_one 0
 VZERO brl brl_zero 0
-XONE brl_one so_one vgnd_one vdd model_column_read
-XZERO brl_zero so_zero vgnd_zero vdd model_column_read
+XONE brl_one so_one vgnd_one vdd wrl model_column_read
+XZERO brl_zero so_zero vgnd_zero vdd wrl model_column_read
+
+* WRL15 rides on the supply, so that it follows every supply of the sweeps, and is swept below it
+* on its own for the read stack's current against the word line
+VWRL wrl vdd 0
 
 * rows 0 to 14 hold 1 in both, so their read stacks leak into BRL
 .nodeset v(xone.xcol.xcolumn_xcell0_q)={vdd} v(xone.xcol.xcolumn_xcell0_qb)=0
@@ -145,7 +149,7 @@ XZERO brl_zero so_zero vgnd_zero vdd model_column_read
 * row 15 of the read of 0
 .nodeset v(xzero.xcol.xcolumn_xcell15_q)=0 v(xzero.xcol.xcolumn_xcell15_qb)={vdd}
 
-.save v(brl) i(vone) i(vzero) v(vdd) v(so_one) v(vgnd_one) v(vgnd_zero)
+.save v(brl) i(vone) i(vzero) v(vdd) v(so_one) v(vgnd_one) v(vgnd_zero) v(wrl)
 + i(v.xone.vcolumn) i(v.xzero.vcolumn)
 + v(xone.xcol.xcolumn_xcell0_q) v(xone.xcol.xcolumn_xcell0_qb)
 + v(xone.xcol.xcolumn_xcell1_q) v(xone.xcol.xcolumn_xcell1_qb)
@@ -192,7 +196,7 @@ set appendwrite
 
 * supplies, BRL grid, spot checks and sensitivity devices, written by bocrin.brl
 .include model_column_setup.inc
-shell rm -f sweeps.txt spots.txt sense.txt currents.txt op_cells.txt charge.txt charge_ramp.txt
+shell rm -f sweeps.txt spots.txt sense.txt currents.txt op_cells.txt charge.txt charge_ramp.txt wrl.txt
 
 * storage nodes of every cell, written with each analysis for bocrin.brl to check
 set cells = ( "v(xone.xcol.xcolumn_xcell0_q)" "v(xone.xcol.xcolumn_xcell0_qb)"
@@ -301,6 +305,17 @@ op
 wrdata op_cells.txt v(vdd) $cells
 let shift = v(brl) - trip
 echo "-2 0 0 $&shift" >> sense.txt
+destroy
+
+* read currents against the level of WRL15 at the corner supply, BRL midway between the supply
+* and the trip point, where BRL sits while WRL15 rises
+alter vservo dc = 0
+let wrl_brl = ($&corner_supply + trip) / 2
+alter vbrl dc = $&wrl_brl
+let wrl_from = -$&corner_supply
+let wrl_step = $&corner_supply / 20
+dc vwrl $&wrl_from 0 $&wrl_step
+wrdata wrl.txt v(vdd) v(brl) v(wrl) i(vone) i(vzero) $cells
 destroy
 
 * both read currents at that trip point, then their shifts with each device of the read stack

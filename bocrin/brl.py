@@ -137,6 +137,27 @@ class Column:
     stack: list
     keeper: list
     sense: list
+    wrl: np.ndarray = None        # WRL15 as a fraction of the corner supply, rising to 1
+    wrl_gain: np.ndarray = None   # read stack current there over its current at WRL15 = supply
+
+
+def read_word_line(path, vdd):
+    """The read stack's current, i_one less i_zero, against WRL15 at the corner supply, as a
+    fraction of its value with WRL15 at the supply."""
+    blocks = read_blocks(path)
+    if len(blocks) != 1:
+        raise BrlError(f"{path}: {len(blocks)} sweeps of WRL15, one expected")
+    block = blocks[0]
+    check_cells(block, vdd, path)
+    if np.any(np.abs(vector(block, "v(vdd)", path) - vdd) > SUPPLY_TOLERANCE):
+        raise BrlError(f"{path}: WRL15 swept at a supply other than {vdd:g} V")
+    level = vector(block, "v(wrl)", path) / vdd
+    stack = vector(block, "i(vone)", path) - vector(block, "i(vzero)", path)
+    if np.any(np.diff(level) <= 0) or abs(level[0]) > 1e-6 or abs(level[-1] - 1) > 1e-6:
+        raise BrlError(f"{path}: WRL15 must rise from 0 to the supply")
+    if stack[-1] <= 0 or np.any(np.diff(stack) < -1e-3 * stack[-1]):
+        raise BrlError(f"{path}: read stack current must rise with WRL15")
+    return level, stack / stack[-1]
 
 
 # netlist
@@ -597,9 +618,11 @@ def characterise(folder, header, netlist, vdd, supplies):
     check_operating_points(folder / "op_cells.txt", len(SPOTS) + len(sense) + len(stack)
                            + 2 * len(keeper) + 4)
     c_brl = capacitance(folder / "charge.txt", folder / "charge_ramp.txt", grid, i_one[corner])
+    wrl, wrl_gain = read_word_line(folder / "wrl.txt", vdd)
     return Column(supplies=supplies, brl=grid, i_one=i_one, i_zero=i_zero,
                   vgnd_one=np.array([sweep.vgnd_one for sweep in sweeps]), trip=trip,
-                  c_brl=c_brl, stack=stack, keeper=keeper, sense=sense)
+                  c_brl=c_brl, stack=stack, keeper=keeper, sense=sense, wrl=wrl,
+                  wrl_gain=wrl_gain)
 
 
 def at_trip(result, values, k):

@@ -65,6 +65,7 @@ class Delays:
     supplies: np.ndarray
     t_phase: np.ndarray      # CLK to RPH
     t_wrl: np.ndarray        # RPH to WRL15
+    t_wrl_rise: np.ndarray   # WRL15 from 10 % to half the supply, doubled
     t_timer: np.ndarray      # RPH to STROBE
     t_q_rise: np.ndarray     # STROBE to Q rising
     t_q_fall: np.ndarray     # STROBE to Q falling
@@ -115,13 +116,17 @@ def read_timing(path, supply):
     t_clk = edge(time, clk, half, 1, f"{path}: CLK")
     t_rph = edge(time, rph, half, 1, f"{path}: RPH")
     t_wrl = edge(time, wrl, half, 1, f"{path}: WRL15")
+    # The rise is taken from 10 % to half the supply and doubled, the 10 to 90 % time of a
+    # ramp, because the run stops once Q has settled, which a slow WRL15 may outlast.
+    t_wrl_low = edge(time, wrl, 0.1 * supply, 1, f"{path}: WRL15")
     t_strobe = edge(time, strobe, half, 1, f"{path}: STROBE")
     t_rise = edge(time, q_rise, half, 1, f"{path}: Q read as 1")
     t_fall = edge(time, q_fall, half, -1, f"{path}: Q read as 0")
     if not t_clk < t_rph < min(t_wrl, t_strobe) or t_strobe > min(t_rise, t_fall):
         raise TimingError(f"{path}: edges out of order: CLK {t_clk:g}, RPH {t_rph:g}, WRL15 "
                           f"{t_wrl:g}, STROBE {t_strobe:g}, Q {t_rise:g} and {t_fall:g} s")
-    return {"t_phase": t_rph - t_clk, "t_wrl": t_wrl - t_rph, "t_timer": t_strobe - t_rph,
+    return {"t_phase": t_rph - t_clk, "t_wrl": t_wrl - t_rph, "t_wrl_rise": 2 * (t_wrl - t_wrl_low),
+            "t_timer": t_strobe - t_rph,
             "t_q_rise": t_rise - t_strobe, "t_q_fall": t_fall - t_strobe}
 
 

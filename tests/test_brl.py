@@ -321,3 +321,45 @@ def test_missing_device_fails_before_ngspice(tmp_path, monkeypatch):
     with pytest.raises(brl.BrlError, match="found 0 times"):
         brl.characterise(tmp_path, "header.spice", CASES / "extracted_missing.spice", 1.8,
                          [1.8, 1.7])
+
+
+# read stack current against WRL15
+
+def word_line_file(tmp_path, stack, vdd=1.8, flip=False):
+    """A WRL15 sweep in the deck's format, the cells taken from the first sweep of
+    sweeps_known.txt (at 1.8 V)."""
+    lines = (CASES / "sweeps_known.txt").read_text().splitlines()
+    names = lines[0].split()
+    first = [float(value) for value in lines[1].split()]
+    cells = [(name, value) for name, value in zip(names, first) if "xcell" in name]
+    if flip:
+        cells[0], cells[1] = (cells[0][0], cells[1][1]), (cells[1][0], cells[0][1])
+    header = ["v-sweep", "v(vdd)", "v(brl)", "v(wrl)", "i(vone)", "i(vzero)"]
+    rows = []
+    for k, current in enumerate(stack):
+        level = vdd * k / (len(stack) - 1)
+        rows.append([k, vdd, 1.3, level, current - 2e-6, -2e-6] + [v for _, v in cells])
+    text = " ".join(header + [name for name, _ in cells]) + "\n"
+    text += "\n".join(" ".join(f"{v:.9g}" for v in row) for row in rows) + "\n"
+    path = tmp_path / "wrl.txt"
+    path.write_text(text)
+    return path
+
+
+def test_word_line_gain_known_answer(tmp_path):
+    level, gain = brl.read_word_line(word_line_file(tmp_path, [0.0, 1e-6, 40e-6, 80e-6, 100e-6]),
+                                     1.8)
+    assert level == pytest.approx([0, 0.25, 0.5, 0.75, 1.0])
+    assert gain == pytest.approx([0, 0.01, 0.4, 0.8, 1.0])
+
+
+def test_word_line_gain_must_rise_and_cells_must_hold(tmp_path):
+    with pytest.raises(brl.BrlError, match="must rise"):
+        brl.read_word_line(word_line_file(tmp_path, [0.0, 50e-6, 40e-6, 80e-6, 100e-6]), 1.8)
+    with pytest.raises(brl.BrlError, match="supply other"):
+        brl.read_word_line(word_line_file(tmp_path, [0.0, 1e-6, 40e-6, 80e-6, 100e-6]), 1.6)
+    with pytest.raises(brl.BrlError):
+        brl.read_word_line(word_line_file(tmp_path, [0.0, 1e-6, 40e-6, 80e-6, 100e-6],
+                                          flip=True), 1.8)
+    with pytest.raises(brl.BrlError, match="no such file"):
+        brl.read_word_line(tmp_path / "missing.txt", 1.8)

@@ -24,8 +24,10 @@ timer 1 xt2.xmp.msky130_fd_pr__pfet_01v8_hvt -0.0150794 -0.00507937 -0.0150794 1
 
 def test_known_delays():
     delays = timing.read_timing(TIMING / "timing.txt", 1.8)
-    expected = {"t_phase": 0.5, "t_wrl": 0.2, "t_timer": 0.95, "t_q_rise": 0.25,
-                "t_q_fall": 0.35}
+    # WRL15 ramps over 0.2 ns, so it takes 0.16 ns from 10 to 90 %, twice its time from 10 to
+    # 50 %
+    expected = {"t_phase": 0.5, "t_wrl": 0.2, "t_wrl_rise": 0.16, "t_timer": 0.95,
+                "t_q_rise": 0.25, "t_q_fall": 0.35}
     assert delays.keys() == expected.keys()
     for name, value in expected.items():
         assert delays[name] == pytest.approx(value * NS, abs=1e-15), name
@@ -203,7 +205,7 @@ def delays(phase):
     supplies = np.array([1.8, 1.7, 1.6, 1.5])
     return timing.Delays(
         supplies=supplies, t_phase=np.array(phase) * NS, t_wrl=np.full(4, 0.2 * NS),
-        t_timer=np.full(4, 1.0 * NS), t_q_rise=np.array([0.2, 0.3, 0.3, 0.3]) * NS,
+        t_wrl_rise=np.full(4, 0.15 * NS), t_timer=np.full(4, 1.0 * NS), t_q_rise=np.array([0.2, 0.3, 0.3, 0.3]) * NS,
         t_q_fall=np.array([0.3, 0.2, 0.2, 0.2]) * NS,
         timer=[Sensitivity("control.xt1.xmn1", "sky130_fd_pr__nfet_01v8", 0.42, 0.15,
                            {"t_timer": 3e-10})])
