@@ -63,7 +63,8 @@ class ReadPath:
     t_timer: np.ndarray       # RPH to STROBE
     t_q_rise: np.ndarray      # STROBE to Q
     t_q_fall: np.ndarray
-    t_wrl_rise: np.ndarray = None   # WRL15 from 10 to 90 % (a step where not given)
+    wrl_time: np.ndarray = None     # time after RPH (a step at t_wrl where not given)
+    wrl_level: np.ndarray = None    # WRL15 over the supply at those times, (S, time)
     wrl: np.ndarray = None          # WRL15 as a fraction of the supply, rising from 0 to 1
     wrl_gain: np.ndarray = None     # read stack current there over its value at the supply
 
@@ -85,10 +86,12 @@ class ReadPath:
                 raise ModelError(f"{name}: delays must be positive")
         if np.any(self.trip <= 0) or np.any(self.trip >= self.supplies):
             raise ModelError("trip: must lie between VSS and the supply")
-        if self.t_wrl_rise is not None:
-            self.t_wrl_rise = _check_table("t_wrl_rise", self.t_wrl_rise, shape[:1])
-            if np.any(self.t_wrl_rise <= 0):
-                raise ModelError("t_wrl_rise: must be positive")
+        if self.wrl_time is not None:
+            self.wrl_time = _check_axis("wrl_time", self.wrl_time)
+            self.wrl_level = _check_table("wrl_level", self.wrl_level,
+                                          (len(self.supplies), len(self.wrl_time)))
+            if np.any(self.wrl_level < 0) or np.any(self.wrl_level > 1):
+                raise ModelError("wrl_level: must lie between 0 and 1")
             self.wrl = _check_axis("wrl", self.wrl)
             self.wrl_gain = _check_table("wrl_gain", self.wrl_gain, self.wrl.shape)
             if abs(self.wrl[0]) > 1e-6 or abs(self.wrl[-1] - 1) > 1e-6:
@@ -118,13 +121,16 @@ class ReadPath:
         values = getattr(self, name)
         return (1 - w) * values[k] + w * values[k + 1]
 
-    def word_line(self, time, rise_middle, supply):
-        """Read stack current as a share of its value with WRL15 at the supply, for a WRL15 that
-        rises linearly with its 10 to 90 % time and crosses half the supply at rise_middle."""
-        if self.t_wrl_rise is None:
-            return 1.0 if time >= rise_middle else 0.0
-        span = self.at("t_wrl_rise", supply) / 0.8
-        level = min(max((time - rise_middle) / span + 0.5, 0.0), 1.0)
+    def word_line(self, time, rph, wrl, supply):
+        """Read stack current as a share of its value with WRL15 at the supply, time after the
+        clock edge, WRL15 following its recorded waveform after RPH at that supply, or a step
+        at wrl where there is none."""
+        if self.wrl_time is None:
+            return 1.0 if time >= wrl else 0.0
+        k, w = self._position(supply)
+        after = time - rph
+        level = ((1 - w) * np.interp(after, self.wrl_time, self.wrl_level[k])
+                 + w * np.interp(after, self.wrl_time, self.wrl_level[k + 1]))
         return float(np.interp(level, self.wrl, self.wrl_gain))
 
     def current(self, table, brl, supply):
@@ -266,18 +272,18 @@ def read(path, value, bounce=None, drop=SENSE_DROP):
         return Read(0, bounce, rph, wrl, sense, at_sense, path.at("trip", supply(sense)),
                     math.nan)
 
-    # In a read of 1 the stack's share of the current follows WRL15 as it rises. The read is
-    # followed past the sense instant until BRL reaches the sense level.
+    # In a read of 1 the stack's share of the current follows WRL15 as it rises, at the supply
+    # of its crossing. The read is followed past the sense instant until BRL reaches the sense
+    # level.
     rising = supply(wrl)
-    start = wrl
-    if path.t_wrl_rise is not None:
-        start = max(rph, wrl - 0.5 * path.at("t_wrl_rise", rising) / 0.8)
-    brl, _ = discharge(off, path.c_brl, supply(rph), rph, start, supply)
 
     def on(v, s, time):
         zero = path.current("i_zero", v, s)
-        return zero + path.word_line(time, wrl, rising) * (path.current("i_one", v, s) - zero)
+        return zero + path.word_line(time, rph, wrl, rising) * (path.current("i_one", v, s) - zero)
 
+    # without a waveform WRL15 is a step, which the integration must not straddle
+    start = rph if path.wrl_time is not None else wrl
+    brl, _ = discharge(off, path.c_brl, supply(rph), rph, start, supply)
     below = lambda time, v: (path.at("trip", supply(time)) - drop) - v
     at_sense, level = discharge(on, path.c_brl, brl, start, sense, supply, watch=below,
                                 timed=True)

@@ -38,8 +38,8 @@ def read_path(vdd, column, delays):
         vdd=vdd, supplies=column.supplies, brl=column.brl, i_one=column.i_one,
         i_zero=column.i_zero, trip=column.trip, c_brl=column.c_brl,
         t_phase=delays.t_phase, t_wrl=delays.t_wrl, t_timer=delays.t_timer,
-        t_q_rise=delays.t_q_rise, t_q_fall=delays.t_q_fall, t_wrl_rise=delays.t_wrl_rise,
-        wrl=column.wrl, wrl_gain=column.wrl_gain)
+        t_q_rise=delays.t_q_rise, t_q_fall=delays.t_q_fall, wrl_time=delays.wrl_time,
+        wrl_level=delays.wrl_level, wrl=column.wrl, wrl_gain=column.wrl_gain)
 
 
 def shifts(path, column, delays):

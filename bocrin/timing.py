@@ -42,6 +42,9 @@ RPH_LEAD = 50e-12
 RAIL = 0.1
 
 # vectors of the wrdata files of benches/model_timing.sp and benches/model_access.sp, in order
+# time step of the WRL15 waveforms handed to the model (s)
+WAVE_STEP = 2e-12
+
 TIMING_VECTORS = ("clk", "rph", "wrl15", "strobe", "q_rise", "q_fall", "row15")
 ACCESS_VECTORS = ("clk", "rph", "wrl15", "strobe", "q", "brl", "vdd", "vss",
                   "far_q", "far_qb", "other_q", "other_qb", "slave")
@@ -65,11 +68,12 @@ class Delays:
     supplies: np.ndarray
     t_phase: np.ndarray      # CLK to RPH
     t_wrl: np.ndarray        # RPH to WRL15
-    t_wrl_rise: np.ndarray   # WRL15 from 10 % to half the supply, doubled
     t_timer: np.ndarray      # RPH to STROBE
     t_q_rise: np.ndarray     # STROBE to Q rising
     t_q_fall: np.ndarray     # STROBE to Q falling
     timer: list = field(default_factory=list)   # Sensitivity of t_timer at S = vdd
+    wrl_time: np.ndarray = None    # time after RPH
+    wrl_level: np.ndarray = None   # WRL15 over the supply at those times, one row a supply
 
 
 def set_list(text, name, values):
@@ -116,18 +120,33 @@ def read_timing(path, supply):
     t_clk = edge(time, clk, half, 1, f"{path}: CLK")
     t_rph = edge(time, rph, half, 1, f"{path}: RPH")
     t_wrl = edge(time, wrl, half, 1, f"{path}: WRL15")
-    # The rise is taken from 10 % to half the supply and doubled, the 10 to 90 % time of a
-    # ramp, because the run stops once Q has settled, which a slow WRL15 may outlast.
-    t_wrl_low = edge(time, wrl, 0.1 * supply, 1, f"{path}: WRL15")
     t_strobe = edge(time, strobe, half, 1, f"{path}: STROBE")
     t_rise = edge(time, q_rise, half, 1, f"{path}: Q read as 1")
     t_fall = edge(time, q_fall, half, -1, f"{path}: Q read as 0")
     if not t_clk < t_rph < min(t_wrl, t_strobe) or t_strobe > min(t_rise, t_fall):
         raise TimingError(f"{path}: edges out of order: CLK {t_clk:g}, RPH {t_rph:g}, WRL15 "
                           f"{t_wrl:g}, STROBE {t_strobe:g}, Q {t_rise:g} and {t_fall:g} s")
-    return {"t_phase": t_rph - t_clk, "t_wrl": t_wrl - t_rph, "t_wrl_rise": 2 * (t_wrl - t_wrl_low),
-            "t_timer": t_strobe - t_rph,
+    return {"t_phase": t_rph - t_clk, "t_wrl": t_wrl - t_rph, "t_timer": t_strobe - t_rph,
             "t_q_rise": t_rise - t_strobe, "t_q_fall": t_fall - t_strobe}
+
+
+def read_word_line(path, supply):
+    """WRL15 over the supply against the time after RPH, in one run of benches/model_timing.sp."""
+    time, waves = wrdata.read_waves(path, len(TIMING_VECTORS))
+    rph, wrl = waves[TIMING_VECTORS.index("rph")], waves[TIMING_VECTORS.index("wrl15")]
+    t_rph = edge(time, rph, supply / 2, 1, f"{path}: RPH")
+    return time - t_rph, wrl / supply
+
+
+def word_line_waves(paths, supplies, step=WAVE_STEP):
+    """WRL15 of each run on one grid of time after RPH, from RPH to the end of the longest run.
+    A run that stopped sooner holds its last level, which Q settling has made the end of the
+    read."""
+    waves = [read_word_line(path, supply) for path, supply in zip(paths, supplies)]
+    end = max(after[-1] for after, _ in waves)
+    grid = np.arange(0.0, end + step / 2, step)
+    levels = [np.clip(np.interp(grid, after, level), 0.0, 1.0) for after, level in waves]
+    return grid, np.array(levels)
 
 
 def read_timer(path, supply):
@@ -337,10 +356,12 @@ def characterise(folder, header, netlist, vdd, supplies):
                                  l=1e6 * length, slope={"t_timer": (shifted - nominal) / SHIFT}))
 
     count = len(supplies)
+    wrl_time, wrl_level = word_line_waves(
+        [folder / f"timing_{k}.txt" for k in range(count)], supplies)
     return Delays(supplies=np.array(supplies),
                   **{name: np.array([delay[name] for delay in delays[:count]])
                      for name in delays[0]},
-                  timer=timer)
+                  timer=timer, wrl_time=wrl_time, wrl_level=wrl_level)
 
 
 def local_edge(time, value, vdd, vss, start, end, name):

@@ -5,8 +5,9 @@
 * shorter BRL swing. The pull-up is off in sleep, so it is an hvt device (block deck column_sense;
 * tables: ID/W and off current pfet_01v8_hvt L=0.15). The pull-down is a minimum device on BRL
 * over a 2 um tail whose gate sits on VDD. A single 0.42/2.0 device put 0.84 um2 of gate, about
-* 7 fF, on a BRL of about 41 fF that swings in every read of 1. The split moves the DC trip by
-* -44 to +36 mV over the corners and by -2 mV at fs_hot.
+* 7 fF, on a BRL of about 19 fF (18.6 fF by charge on the extracted column at tt, model bench)
+* that swings in every read of 1. The split moves the DC trip by -44 to +36 mV over the corners
+* and by -2 mV at fs_hot.
 .subckt bocrin_column_sense BRL SO VDD VSS
 XP SO BRL VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XN SO BRL tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -53,8 +53,8 @@ XFBP x lat q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * strobe timer stage, pulling down through a two-high stack like the read stack
 * The stack is half the read stack's width. With wcap = 2 the MOS capacitors, the stage's own
 * drains and the next inverter come to about 25 fF over the top half of the swing, against
-* 46 fF on BRL, so the stage also carries half the read stack's load and falls to VDD/2 in
-* about the time BRL takes (charge over a ramp, tt).
+* about 19 fF on BRL (18.6 fF by charge on the extracted column at tt, model bench), so each
+* stage falls to VDD/2 in about 2.5 times the time BRL takes to reach its sense level.
 .subckt bocrin_control_timer_stage a y vdd vss wcap=2
 XMN1 y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -195,29 +195,40 @@ def test_word_line_after_the_strobe_fails():
 
 # word line rise
 
-def test_word_line_ramp_sets_the_share_of_the_stack_current():
-    # a linear gain and a 0.16 ns rise from 10 to 90 %, so 0.2 ns from 0 to the supply
-    ramped = path(t_wrl_rise=np.full(5, 0.16e-9), wrl=np.array([0.0, 1.0]),
-                  wrl_gain=np.array([0.0, 1.0]))
-    assert ramped.word_line(0.5e-9, 0.5e-9, 1.8) == pytest.approx(0.5)
-    assert ramped.word_line(0.45e-9, 0.5e-9, 1.8) == pytest.approx(0.25)
-    assert ramped.word_line(0.6e-9, 0.5e-9, 1.8) == pytest.approx(1.0)
-    assert ramped.word_line(0.3e-9, 0.5e-9, 1.8) == pytest.approx(0.0)
-    assert path().word_line(0.49e-9, 0.5e-9, 1.8) == 0.0
+def ramp(rise, count=5):
+    """WRL15 rising linearly over rise from 0.1 ns after RPH, at every supply, and a stack
+    current that follows its level linearly."""
+    time = np.linspace(0.0, 2e-9, 401)
+    level = np.clip((time - 0.1e-9) / rise, 0.0, 1.0)
+    return dict(wrl_time=time, wrl_level=np.tile(level, (count, 1)), wrl=np.array([0.0, 1.0]),
+                wrl_gain=np.array([0.0, 1.0]))
+
+
+def test_word_line_follows_its_waveform_after_rph():
+    ramped = path(**ramp(0.2e-9))
+    # RPH at 0.4 ns, WRL15 from 0.5 to 0.7 ns
+    assert ramped.word_line(0.6e-9, 0.4e-9, 0.6e-9, 1.8) == pytest.approx(0.5)
+    assert ramped.word_line(0.55e-9, 0.4e-9, 0.6e-9, 1.8) == pytest.approx(0.25)
+    assert ramped.word_line(0.8e-9, 0.4e-9, 0.6e-9, 1.8) == pytest.approx(1.0)
+    assert ramped.word_line(0.45e-9, 0.4e-9, 0.6e-9, 1.8) == pytest.approx(0.0)
+    # without a waveform, a step at the WRL15 crossing
+    assert path().word_line(0.49e-9, 0.4e-9, 0.5e-9, 1.8) == 0.0
+    assert path().word_line(0.5e-9, 0.4e-9, 0.5e-9, 1.8) == 1.0
 
 
 def test_a_slower_word_line_delays_the_sense_level():
-    ramp = dict(wrl=np.array([0.0, 1.0]), wrl_gain=np.array([0.0, 1.0]))
-    fast = model.read(path(t_wrl_rise=np.full(5, 0.05e-9), **ramp), 1)
-    slow = model.read(path(t_wrl_rise=np.full(5, 0.5e-9), **ramp), 1)
+    fast = model.read(path(**ramp(0.05e-9)), 1)
+    slow = model.read(path(**ramp(0.5e-9)), 1)
     assert slow.level_time > fast.level_time
     assert slow.timer_ratio < fast.timer_ratio
 
 
-def test_garbled_word_line_gain_fails():
-    with pytest.raises(model.ModelError):
-        path(t_wrl_rise=np.full(5, 0.1e-9), wrl=np.array([0.0, 0.5]),
-             wrl_gain=np.array([0.0, 1.0]))
-    with pytest.raises(model.ModelError):
-        path(t_wrl_rise=np.full(5, 0.1e-9), wrl=np.array([0.0, 1.0]),
-             wrl_gain=np.array([0.0, 0.7]))
+def test_garbled_word_line_fails():
+    bad_axis = dict(ramp(0.2e-9), wrl=np.array([0.0, 0.5]))
+    bad_gain = dict(ramp(0.2e-9), wrl_gain=np.array([0.0, 0.7]))
+    bad_level = ramp(0.2e-9)
+    bad_level["wrl_level"] = bad_level["wrl_level"] * 1.5
+    short = ramp(0.2e-9, count=3)
+    for changes in (bad_axis, bad_gain, bad_level, short):
+        with pytest.raises(model.ModelError):
+            path(**changes)

@@ -24,10 +24,8 @@ timer 1 xt2.xmp.msky130_fd_pr__pfet_01v8_hvt -0.0150794 -0.00507937 -0.0150794 1
 
 def test_known_delays():
     delays = timing.read_timing(TIMING / "timing.txt", 1.8)
-    # WRL15 ramps over 0.2 ns, so it takes 0.16 ns from 10 to 90 %, twice its time from 10 to
-    # 50 %
-    expected = {"t_phase": 0.5, "t_wrl": 0.2, "t_wrl_rise": 0.16, "t_timer": 0.95,
-                "t_q_rise": 0.25, "t_q_fall": 0.35}
+    expected = {"t_phase": 0.5, "t_wrl": 0.2, "t_timer": 0.95, "t_q_rise": 0.25,
+                "t_q_fall": 0.35}
     assert delays.keys() == expected.keys()
     for name, value in expected.items():
         assert delays[name] == pytest.approx(value * NS, abs=1e-15), name
@@ -205,7 +203,7 @@ def delays(phase):
     supplies = np.array([1.8, 1.7, 1.6, 1.5])
     return timing.Delays(
         supplies=supplies, t_phase=np.array(phase) * NS, t_wrl=np.full(4, 0.2 * NS),
-        t_wrl_rise=np.full(4, 0.15 * NS), t_timer=np.full(4, 1.0 * NS), t_q_rise=np.array([0.2, 0.3, 0.3, 0.3]) * NS,
+        t_timer=np.full(4, 1.0 * NS), t_q_rise=np.array([0.2, 0.3, 0.3, 0.3]) * NS,
         t_q_fall=np.array([0.3, 0.2, 0.2, 0.2]) * NS,
         timer=[Sensitivity("control.xt1.xmn1", "sky130_fd_pr__nfet_01v8", 0.42, 0.15,
                            {"t_timer": 3e-10})])
@@ -227,3 +225,14 @@ def test_figures_take_the_slower_read_and_output(order):
 def test_figures_need_the_supplies():
     with pytest.raises(timing.TimingError, match="no supply"):
         timing.figures(delays([0.5, 0.6, 0.7, 0.8]), ACCESS, 1.9)
+
+
+def test_word_line_wave_after_rph():
+    # RPH crosses 0.9 V at 0.8 ns; WRL15 ramps from 0 to 1.8 V between 0.90 and 1.10 ns
+    after, level = timing.read_word_line(TIMING / "timing.txt", 1.8)
+    assert np.interp(0.2 * NS, after, level) == pytest.approx(0.5, abs=1e-6)
+    grid, levels = timing.word_line_waves([TIMING / "timing.txt"] * 2, [1.8, 1.8], step=0.01 * NS)
+    assert levels.shape == (2, len(grid))
+    assert grid[0] == 0.0
+    assert np.interp(0.3 * NS, grid, levels[0]) == pytest.approx(1.0)
+    assert np.all((levels >= 0) & (levels <= 1))
