@@ -7,7 +7,7 @@ order of the control edges, the sleep and wake sequence, and the CPU time of the
 Nothing was simulated for it. Each fault below came with a failing case, and the plan was changed
 before design started. A second pass over the plan and the specification added S1 and S2, a
 review of the first landing of the whole macro added L1 to L3 and P4, and a review of the CI
-time added Q2 and Q4.
+time and of the plan for the model added P1 and Q1 to Q4.
 
 The last column says whether the test or run exists in this repository and what it showed in the
 sign-off run named in the README. "Pending" means that the case is on ``signoff/pending``.
@@ -178,8 +178,9 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - The model characterises read current and timer delay against supply and integrates both
        through the bounce waveform, and is compared with the transistor bounce bench at 150 mV and
        at one larger amplitude that causes errors.
-     - Model command bench and ``make ber``; neither exists yet (the model is not built).
-     - Not built. The rule is in the model's description, and the model and the sweep are pending.
+     - Model command bench (read current, VGND and timer against supply, integrated through the
+       bounce waveform of the benches) and ``make ber``.
+     - MAKEBER_STATUS
    * - C1
      - medium
      - Predecoders gated by the access phase switch on every access, and the decoder drew 0.64 pJ
@@ -280,6 +281,38 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
      - hold_ncurve at every corner and sample; the CPU table and the comparison with the swept
        bench below.
      - Exists. See the section on CI time below.
+   * - P1
+     - high
+     - A model that adds the BRL discharge to the strobe timer counts twice the window in which both
+       run, 20 to 35 % slow, so model_access fails at every corner.
+     - Access is CLK to the gated phase, plus the strobe timer, plus the register and Q. WRL and
+       the BRL discharge enter the margin and the timer ratio only.
+     - Model command bench, model_access at every corner.
+     - Closed. The model's access lay within 0.16 to 3.1 % of the transistor access deck at the
+       five corners (``signoff sim signoff/bocrin.toml model -j 5``, commit 2e4548c).
+   * - Q1
+     - high
+     - A strobe-timer stage with one NMOS in place of its stack, the model fault first proposed,
+       moves the timer ratio from about 4.4 to about 3.3, no row fails, and the fault check fails.
+     - The slip is chosen by one patched run of the model bench and kept only if a model row
+       misses by a clear margin, in a block that stays schematic.
+     - Patched runs of the model bench at tt: the footer at a tenth of its width (timer ratio 5.23
+       to 3.45, margin unchanged, not kept) and the WRL driver of row 15 at a tenth of its pull-up
+       width (margin 737 to -425 mV, ratio 0.52, kept as the model's fault).
+     - Exists. The fault fails model_bounce_margin; the CI run named in the README shows it caught.
+   * - Q3
+     - medium
+     - A model that takes the spread from threshold sensitivities alone counts only vth0, where the
+       kit varies vth0, voff and toxe, and the retention tail comes out decades too small.
+     - Sensitivities to every mismatched parameter, variances summed, and a test of the level's
+       sigma against the 24 hold samples of a named run.
+     - The models that the sign-off header loads vary one parameter a device, delvto: every include
+       of a sample header was followed, and the vth0, voff and toxe slopes belong to model files
+       that it does not load. tests/test_mismatch.py holds the model's delvto sigma to 300 kit
+       instances of four sizes; tests/test_model_spread.py holds the model's sigma of the settled
+       level (40.1 mV at tt) within a factor of 1.5 of the 24-sample sigma of the CI run on commit
+       3fb0ec5 (37.9 mV).
+     - Exists. doc/model.rst sets the model's spreads beside the hold and column benches'.
    * - Q4
      - medium
      - Seven whole-macro runs of 2.8 to 3.5 GB each, with the column job beside them, come close to

@@ -676,3 +676,34 @@ dynamic gmin stepping, which drops the nodesets, and the post script failed the 
 cells off their start state. Its tolerances are tighter than the other decks' (reltol 1e-5,
 abstol 1e-15), and on the default solver the same operating point converges directly. The
 leakage deck therefore stays on the default solver.
+
+Model read with the word line as a step
+---------------------------------------
+
+Seen in the first run of the model bench at tt (``signoff sim signoff/bocrin.toml model --corner
+tt``, before commit 7e719b2): the model's timer ratio was 7.9, where the column bench gives 4.65
+without mismatch. Integrating C_BRL / I_one put BRL at its sense level 0.09 ns after the WRL15
+crossing at tt, where the column bench takes 0.16 ns.
+
+Cause: the model switched the read stack on at the instant WRL15 crossed half the supply. WRL15
+takes 0.19 ns from 10 to 90 % at tt and 0.29 ns at ss_cold, and with WRL15 at 1.4 V the stack
+carries 42 % less current than with it at the supply.
+
+Fix: the column deck sweeps WRL15 at the corner supply and gives the stack current against its
+level, and the model takes WRL15's waveform after RPH from the timing deck at each supply. A
+linear ramp with the measured rise time, tried first, gave 5.28 at tt; the recorded waveform,
+whose top half is slower than a ramp, gives 5.08, 9 % above the column bench.
+
+Model fault on the footer
+-------------------------
+
+Seen in a patched run of the model bench at tt with the footer typed at a tenth of its width:
+VGND at the trip point rose from 39 to 286 mV and the read current fell from 200 to 118 uA, yet
+the timer ratio only fell from 5.23 to 3.45 and the bounce margin stayed at 736 mV, so no row
+would have caught the fault.
+
+Cause: BRL at the sense instant is already near 0 V in a read of 1 (the timer ratio is above 4),
+so even 40 % less read current still discharges it well before the strobe.
+
+Fix: the planted fault is the WRL driver of row 15 at a tenth of its pull-up width, which moves
+WRL15 against the strobe (doc/model.rst).
