@@ -674,8 +674,10 @@ KLU on the leakage deck
 Tried with the fix above: at tt and at ff_hot the leakage deck's operating point on KLU fell into
 dynamic gmin stepping, which drops the nodesets, and the post script failed the run with 252
 cells off their start state. Its tolerances are tighter than the other decks' (reltol 1e-5,
-abstol 1e-15), and on the default solver the same operating point converges directly. The
-leakage deck therefore stays on the default solver.
+abstol 1e-15), and on the default solver the same operating point converges directly. With a
+limit of 1000 Newton iterations in place of 100 (``itl1``), the first operating point was still
+unsolved after 16 minutes at ff_hot, where the whole run takes about as long on the default
+solver. The leakage deck therefore stays on the default solver.
 
 Model read with the word line as a step
 ---------------------------------------
