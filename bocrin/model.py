@@ -10,7 +10,8 @@ import numpy as np
 # column bench's timer ratio
 SENSE_DROP = 0.15
 
-# bounce edges of the bounce benches: 1 ns long, ending 3 ns after the rising CLK edge
+# bounce edges of the bounce benches: 1 ns long, ending at the sense instant of an unbounced
+# read (3 ns after the rising CLK edge where no read has set it)
 BOUNCE_EDGE = 1e-9
 BOUNCE_END = 3e-9
 
@@ -302,8 +303,10 @@ def access_time(path):
 
 
 def bounce_reads(path, amplitude):
-    """Reads of 1 and of 0 under both bounce shapes of the benches."""
-    return [read(path, value, Bounce(amplitude, shape))
+    """Reads of 1 and of 0 under both bounce shapes of the benches, whose edges end at the sense
+    instant of an unbounced read, as the benches place them."""
+    instant = read(path, 1).sense
+    return [read(path, value, Bounce(amplitude, shape, end=instant))
             for value in (1, 0) for shape in ("falling", "rising")]
 
 

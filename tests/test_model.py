@@ -232,3 +232,13 @@ def test_garbled_word_line_fails():
     for changes in (bad_axis, bad_gain, bad_level, short):
         with pytest.raises(model.ModelError):
             path(**changes)
+
+
+def test_bounce_edges_end_at_the_unbounced_sense_instant():
+    reads = model.bounce_reads(path(), 0.15)
+    assert len(reads) == 4
+    for result in reads:
+        assert result.bounce.end == pytest.approx(1.4e-9, rel=1e-6)
+        assert result.bounce.amplitude == 0.15
+    assert {(r.value, r.bounce.shape) for r in reads} == {
+        (1, "falling"), (1, "rising"), (0, "falling"), (0, "rising")}
