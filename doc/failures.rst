@@ -709,3 +709,19 @@ so even 40 % less read current still discharges it well before the strobe.
 
 Fix: the planted fault is the WRL driver of row 15 at a tenth of its pull-up width, which moves
 WRL15 against the strobe (doc/model.rst).
+
+Model bounce edges at a fixed time
+----------------------------------
+
+Seen in the bit-error sweep's first runs (commit 2e4548c): the model's bounce margin at fs_hot
+was 425 mV, 93 mV below the column bench without mismatch, with its least margin in a read of 0
+that starts bounced.
+
+Cause: the model ended its bounce edges 3 ns after the clock edge, the benches' default, where
+the benches move them to the sense instant that an unbounced read of their own gives (1.2 to
+2.3 ns over the corners). The edge that moves the rails in then came after the strobe in every
+read, and the edge that moves them out came after it too, so the model read every "rising" read
+fully bounced.
+
+Fix: the model ends the edges at its own unbounced sense instant. Its margin then lies 1 to 13 mV
+below the column bench at the four corners where that bench gives a figure (doc/model.rst).

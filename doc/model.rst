@@ -42,8 +42,8 @@ Access time is t_phase + t_timer + the slower of the STROBE to Q delays, all at 
 ratio.
 
 Bounce follows the benches: a square bounce of both rails by b, with 1 ns linear edges that end
-3 ns after the clock edge. In a "falling" read the rails move in while the read runs; in a
-"rising" read they start bounced and move back out. The margin under bounce is the least of the
+at the sense instant of an unbounced read, as the benches place them. In a "falling" read the
+rails move in while the read runs; in a "rising" read they start bounced and move back out. The margin under bounce is the least of the
 reads of 1 and 0 under both edges. BRL's capacitance is taken to the local VSS, where its
 junctions and most of its wiring sit, so a rail step leaves V unchanged.
 
@@ -100,13 +100,13 @@ Parameters
      - the column with its drivers as in the column bench, no bounce
      - the transistor access of the reads of 1 and 0, for model_access
 
-The bench reads no other bench's results and writes no cache. It took 81 to 90 s of ngspice CPU
-and about 13 s of Python a corner, with a peak of 705 MB.
+The bench reads no other bench's results and writes no cache. It took 70 to 89 s of ngspice CPU
+and about 13 s of Python a corner, with a peak of 706 MB.
 
 Results
 -------
 
-``signoff sim signoff/bocrin.toml model -j 5`` on commit 2e4548c:
+``signoff sim signoff/bocrin.toml model -j 3`` on commit 2bf70ea:
 
 .. list-table::
    :header-rows: 1
@@ -123,42 +123,42 @@ Results
      - 1.770
      - 1.767
      - +0.17
-     - 736.5
-     - 5.08
-     - 21.8
-     - -270.5
+     - 704.3
+     - 5.10
+     - 19.1
+     - -296.8
    * - ss_cold
      - 2.800
      - 2.824
      - -0.85
-     - 678.1
+     - 598.3
      - 5.44
-     - 33.9
-     - -88.5
+     - 32.4
+     - -75.6
    * - ff_hot
      - 1.475
      - 1.522
      - -3.08
-     - 709.0
-     - 3.98
-     - 15.3
-     - -470.7
+     - 676.8
+     - 4.00
+     - 15.1
+     - -437.7
    * - fs_hot
      - 2.340
      - 2.345
      - -0.20
-     - 424.7
-     - 4.75
-     - 20.2
-     - -97.3
+     - 504.8
+     - 5.58
+     - 20.5
+     - -133.9
    * - sf_hot
      - 2.110
      - 2.107
      - +0.16
-     - 636.1
-     - 4.09
-     - 18.9
-     - -247.4
+     - 603.2
+     - 4.91
+     - 16.8
+     - -280.8
 
 The access model lies within 3.1 % of the transistors at every corner, against the 15 % limit and
 the 5 % aim. The blocks carry their real loads in the timing deck, which is why the sum of the
@@ -168,14 +168,17 @@ falling Q that partly cancel.
 
 Against the transistor benches, both without mismatch and with the drawn column extracted (the
 column bench at ``--samples 0`` on commit 9276906, the macro bounce bench in the CI run of commit
-3fb0ec5), the model's bounce margin lies 21 to 31 mV above the column bench at tt, ff_hot and
-sf_hot (705.6, 687.7 and 605.7 mV) and 93 mV below it at fs_hot (517.5 mV). Its worst read at
-fs_hot is a read of 0 that starts with the rails bounced: the model keeps BRL where the bounced
-precharge left it while the rails move back out, and the transistors show BRL following part of
-that move through its coupling to VDD. The model is conservative there. Its timer ratio lies
-within 5 % below and 9 % above the column bench's at the four corners where that bench gives one
-(4.65, 4.13, 4.69 and 4.33 at tt, ff_hot, fs_hot and sf_hot). The first cut, with WRL15 as a
-step, gave 7.9 at tt (see the design failures).
+3fb0ec5), the model's bounce margin lies 1 to 13 mV below the column bench at tt, ff_hot, fs_hot
+and sf_hot (705.6, 687.7, 517.5 and 605.7 mV). At ss_cold, where the column bench gives no
+figure, it lies 45 mV below the macro bounce bench (643.5 mV), whose trip table reads high there
+(``signoff/pending``, bounce_trip_ss_cold). The least margin is a read of 1 with the rails moving
+in at tt, ss_cold and sf_hot, and a read of 0 that starts bounced at ff_hot and fs_hot. The
+timer ratio lies 3 % below the column bench at ff_hot and 10 to 19 % above it at the other three
+corners (4.65, 4.13, 4.69 and 4.33 at tt, ff_hot, fs_hot and sf_hot). Two cuts of the model
+were corrected against these benches: with WRL15 as a step it gave a timer ratio of 7.9 at tt
+(see the design failures), and with the bounce edges ending 3 ns after the clock edge in place of
+at the sense instant, where the benches place them, the falling edge missed every read and the
+margin at fs_hot came out 93 mV below the column bench.
 
 The spread is set beside the 24 mismatch samples at tt of the CI run of 2026-12-26 on commit
 3fb0ec5:
@@ -193,7 +196,7 @@ The spread is set beside the 24 mismatch samples at tt of the CI run of 2026-12-
      - 23.8 mV
      - 19.6 mV (hold bench)
    * - bounce margin
-     - 21.8 mV (read of 0, rising edge)
+     - 19.1 mV (read of 1, falling edge)
      - 34.0 mV (column bench, least of its four bounced reads)
 
 The level's sigma comes almost wholly from the minimum clamp (its delvto sigma is 55.5 mV, and the
