@@ -43,8 +43,8 @@ ratio.
 
 Bounce follows the benches: a square bounce of both rails by b, with 1 ns linear edges that end
 at the sense instant of an unbounced read, as the benches place them. In a "falling" read the
-rails move in while the read runs; in a "rising" read they start bounced and move back out. The margin under bounce is the least of the
-reads of 1 and 0 under both edges. BRL's capacitance is taken to the local VSS, where its
+rails move in while the read runs; in a "rising" read they start bounced and move back out. The
+margin under bounce is the least of the reads of 1 and 0 under both edges. BRL's capacitance is taken to the local VSS, where its
 junctions and most of its wiring sit, so a rail step leaves V unchanged.
 
 Spread and error rate
