@@ -10,6 +10,9 @@
 .param vdd=1.8
 .csparam supply={vdd}
 .param bounce=0.15
+* lowest supply shift of the trip table, 0.125 V steps from 0.05 V down to 0.15 V past the bounced
+* supply (-0.45 V at a bounce of 0.15 V)
+.csparam trip_low={0.05-0.125*ceil((2*bounce+0.2)/0.125-1e-6)}
 .param tsense=3n
 .param edge=1n
 
@@ -251,14 +254,14 @@ RFORCE brl_force BRL 1
 .control
 set num_threads=1
 
-* Trip table of this column's own sense inverter at five supplies from 0.45 V below VDD to
-* 0.05 V above, with CLK low. The servo holds SO at the middle of its local supplies, so each DC
-* point lands on the trip point. A DC sweep of BRL took about a second a point on this deck, and
-* BRL ramps in a transient read the trip up to 53 mV off at ss_cold, even as the mean of a
-* falling and a rising ramp.
+* Trip table of this column's own sense inverter from 0.15 V below the bounced supply to 0.05 V
+* above VDD, with CLK low (five supplies at a bounce of 0.15 V). The servo holds SO at the middle
+* of its local supplies, so each DC point lands on the trip point. A DC sweep of BRL took about a
+* second a point on this deck, and BRL ramps in a transient read the trip up to 53 mV off at
+* ss_cold, even as the mean of a falling and a rising ramp.
 shell rm -f trip.txt
 save v(brl) v(so) v(vdd) v(vss)
-dc vshift -0.45 0.05 0.125
+dc vshift $&trip_low 0.05 0.125
 let local_supply = v(vdd) - v(vss)
 let above_vss = v(brl) - v(vss)
 let k = 0
@@ -297,5 +300,16 @@ let vgnd_rise = v(vgnd) - v(vss)
 meas tran vgnd_peak max vgnd_rise from=30n to=49n
 let vgnd_peak_mv = vgnd_peak * 1000
 print vgnd_peak_mv
+
+* Q just before the next clock edge after each read, on the side of the middle of the local
+* supplies that the written value puts it
+let q_above = v(q) - (v(vdd) + v(vss)) / 2
+meas tran q_read2 find q_above at=49.9n
+meas tran q_read3 find q_above at=69.9n
+meas tran q_read4 find q_above at=89.9n
+meas tran q_read6 find q_above at=129.9n
+meas tran q_read7 find q_above at=144.9n
+let reads_correct = (q_read2 gt 0) + (q_read3 gt 0) + (q_read4 gt 0) + (q_read6 lt 0) + (q_read7 lt 0)
+print reads_correct
 .endc
 .end
