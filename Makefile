@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_VENV)/bin/python
 SIGNOFF := signoff
 CORNER ?= tt
 
-.PHONY: all venv generate layout tables bench block sim test clean
+.PHONY: all venv generate layout tables bench block sim ber test clean
 
 # corners for hand runs of block decks, as in the locked limits
 PROCESS_tt := tt
@@ -69,6 +69,11 @@ block:
 
 sim: venv generate
 	PATH=$(CURDIR)/$(PYTHON_VENV)/bin:$$PATH $(SIGNOFF) sim signoff/bocrin.toml rw_full --corner tt
+
+# bit-error rate against bounce from the read model at every corner, with the drawn column's
+# bench at tt and fs_hot, on five cores
+ber: venv generate layout
+	PATH=$(CURDIR)/$(PYTHON_VENV)/bin:$$PATH $(PYTHON) -m bocrin.ber --out build/ber --plot doc/plots/ber.png --jobs 5
 
 # The macro takes seven cores, at about 2.8 GB a whole-macro ngspice run, and the drawn column,
 # whose 120 runs of about 35 s finish well before the macro's, the eighth. The column's log is

@@ -1,0 +1,3 @@
+* tt
+.param vdd=1.8
+.param vdd=1.62

@@ -1,0 +1,4 @@
+* tt
+.param MC_MM_SWITCH=0
+.temp 27
+.param vdd=1.8
