@@ -38,7 +38,13 @@ RATE_LIMIT = -3.0
 # the nodesets, which are set at the corner supply, or the run's bound ends it before Q rises.
 # Every run repeats that step alone and reports what it gave.
 SUPPLY_STEP = 0.1
-LOWEST = {"tt": 0.6, "ss_cold": 0.92, "ff_hot": 0.58, "fs_hot": 0.62, "sf_hot": 0.52}
+LOWEST = {"tt": 0.6, "ss_cold": 0.92, "ff_hot": 0.78, "fs_hot": 0.62, "sf_hot": 0.52}
+
+# Where the bounce edges end. The model bench ends them 3 ns after CLK (model.BOUNCE_END), while
+# the column and macro bounce benches end them at their own unbounced sense instant, so each
+# corner is swept with both.
+EDGES = {"model_bench": "edges ending 3 ns after CLK, as in the model bench",
+         "sense": "edges ending at the unbounced sense instant, as in the transistor benches"}
 
 MODEL_FIGURES = ("brl_margin_mv", "margin_sigma_mv", "ber_log10", "timer_ratio", "sense_ns",
                  "access_ns")
@@ -52,7 +58,7 @@ DECK_FIGURES = ("sense_delay_ns", "reads_correct")
 COLUMN_READS = 5
 BOUNCED_READS = ("1 falling", "1 rising", "0 falling", "0 rising")
 
-SWEEP_FIELDS = ("corner", "amplitude_mv", "margin_mv", "sigma_mv", "error_log10", "timer_ratio",
+SWEEP_FIELDS = ("corner", "edges", "amplitude_mv", "margin_mv", "sigma_mv", "error_log10", "timer_ratio",
                 "margin_read", "error_read")
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -273,10 +279,32 @@ def amplitudes(path, step=AMPLITUDE_STEP):
         k += 1
 
 
-def evaluate(path, shift_list, amplitude):
+def sense_edge_figures(path, shift_list, amplitude):
+    """modelbench.read_figures with the bounce edges ending at the unbounced sense instant of the
+    nominal path."""
+    bounced = sense_edge_reads(path, amplitude)
+    least = model.worst(bounced, lambda read: read.margin)
+    ratio = model.worst([model.read(path, 1)] + [read for read in bounced if read.value == 1],
+                        lambda read: read.timer_ratio)
+    errors = []
+    for result in bounced:
+        sigma, _ = model.margin_sigma(path, shift_list, result.value, result.bounce)
+        errors.append((model.error_log10(result.margin, sigma), sigma, result))
+    error_log10, sigma, likeliest = max(errors, key=lambda item: item[0])
+    return {"margin": least.margin, "margin_read": f"{least.value} {least.bounce.shape}",
+            "ratio": ratio.timer_ratio, "error_log10": error_log10, "error_sigma": sigma,
+            "error_read": f"{likeliest.value} {likeliest.bounce.shape}"}
+
+
+def evaluate(path, shift_list, amplitude, edges="model_bench"):
     """The model's figures at one amplitude, and the CPU seconds they took."""
     start = time.process_time()
-    values = modelbench.read_figures(path, shift_list, amplitude)
+    if edges == "model_bench":
+        values = modelbench.read_figures(path, shift_list, amplitude)
+    elif edges == "sense":
+        values = sense_edge_figures(path, shift_list, amplitude)
+    else:
+        raise BerError(f"edges {edges!r}")
     point = Point(amplitude=amplitude, margin=float(values["margin"]),
                   sigma=float(values["error_sigma"]), error_log10=float(values["error_log10"]),
                   timer_ratio=float(values["ratio"]), margin_read=values["margin_read"],
@@ -284,14 +312,14 @@ def evaluate(path, shift_list, amplitude):
     return point, time.process_time() - start
 
 
-def sweep(path, shift_list, step=AMPLITUDE_STEP, limit=RATE_LIMIT):
+def sweep(path, shift_list, step=AMPLITUDE_STEP, limit=RATE_LIMIT, edges="model_bench"):
     """Margin, its sigma and the log10 bit-error rate from an amplitude of 0 up in steps, until
     the rate exceeds 10^limit, the supply leaves the characterised range or the model fails."""
     result = Sweep()
     listed, beyond = amplitudes(path, step)
     for amplitude in listed:
         try:
-            outcome, _ = evaluate(path, shift_list, amplitude)
+            outcome, _ = evaluate(path, shift_list, amplitude, edges)
         except model.ModelError as error:
             outcome = error
         if result.add(amplitude, outcome, limit):
@@ -300,7 +328,7 @@ def sweep(path, shift_list, step=AMPLITUDE_STEP, limit=RATE_LIMIT):
     return result
 
 
-def bench_edges_reads(path, amplitude):
+def sense_edge_reads(path, amplitude):
     """The model's four bounced reads with the edges ending at its own unbounced sense instant,
     as the column bench places them, in place of 3 ns after CLK."""
     end = model.read(path, 1).sense
@@ -309,20 +337,20 @@ def bench_edges_reads(path, amplitude):
 
 
 def write_sweep(path, sweeps):
-    """sweeps: {corner: Sweep}, one row a point."""
+    """sweeps: {(corner, edges): Sweep}, one row a point."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(SWEEP_FIELDS)
-        for corner, result in sweeps.items():
+        for (corner, edges), result in sweeps.items():
             for point in result.points:
-                writer.writerow([corner, f"{1e3 * point.amplitude:.1f}",
+                writer.writerow([corner, edges, f"{1e3 * point.amplitude:.1f}",
                                  f"{1e3 * point.margin:.3f}", f"{1e3 * point.sigma:.3f}",
                                  f"{point.error_log10:.4f}", f"{point.timer_ratio:.4f}",
                                  point.margin_read, point.error_read])
 
 
 def read_sweep(path):
-    """{corner: (amplitudes in mV, log10 rates)} from a sweep file, checked."""
+    """{(corner, edges): (amplitudes in mV, log10 rates)} from a sweep file, checked."""
     path = Path(path)
     rows = list(csv.reader(read_text(path).splitlines()))
     if not rows or tuple(rows[0]) != SWEEP_FIELDS:
@@ -331,23 +359,23 @@ def read_sweep(path):
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(SWEEP_FIELDS):
             raise BerError(f"{path}:{number}: {len(row)} fields, {len(SWEEP_FIELDS)} expected")
-        if row[0] not in CORNERS:
-            raise BerError(f"{path}:{number}: unknown corner {row[0]!r}")
+        if row[0] not in CORNERS or row[1] not in EDGES:
+            raise BerError(f"{path}:{number}: unknown corner {row[0]!r} or edges {row[1]!r}")
         try:
-            amplitude, rate = float(row[1]), float(row[4])
+            amplitude, rate = float(row[2]), float(row[5])
         except ValueError:
             raise BerError(f"{path}:{number}: amplitude or rate is not a number") from None
         if not (math.isfinite(amplitude) and math.isfinite(rate)):
             raise BerError(f"{path}:{number}: amplitude or rate is not finite")
-        found.setdefault(row[0], []).append((amplitude, rate))
+        found.setdefault((row[0], row[1]), []).append((amplitude, rate))
     if not found:
         raise BerError(f"{path}: no points")
     curves = {}
-    for corner, points in found.items():
+    for key, points in found.items():
         amplitude, rate = (np.array(values) for values in zip(*points))
         if np.any(np.diff(amplitude) <= 0):
-            raise BerError(f"{path}: amplitudes of {corner} must rise")
-        curves[corner] = (amplitude, rate)
+            raise BerError(f"{path}: amplitudes of {' with '.join(key)} edges must rise")
+        curves[key] = (amplitude, rate)
     return curves
 
 
@@ -369,21 +397,26 @@ def plot(folder, png):
 
     curves = read_sweep(Path(folder) / "sweep.csv")
     command, commit = run_named(Path(folder) / "results.json")
-    figure_, axes = plt.subplots(figsize=(6, 4), dpi=90)
-    for corner in CORNERS:
-        if corner in curves:
-            amplitude, rate = curves[corner]
-            axes.plot(amplitude, rate, marker=".", markersize=3, label=corner)
-    axes.axvline(1e3 * RATED, color="black", linestyle="--", linewidth=0.8)
-    axes.annotate(f"{1e3 * RATED:.0f} mV", (1e3 * RATED, -38), xytext=(4, 0),
-                  textcoords="offset points", fontsize=8)
-    axes.axhline(RATE_LIMIT, color="grey", linestyle=":", linewidth=0.8)
-    axes.set_ylim(-40, 0.5)
-    axes.set_xlim(left=0)
-    axes.set_xlabel("bounce on each rail (mV)")
-    axes.set_ylabel("log10 bit-error rate")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    figure_, panels = plt.subplots(1, len(EDGES), figsize=(9, 4), dpi=90, sharey=True)
+    titles = {"model_bench": "edges end 3 ns after CLK (model bench)",
+              "sense": "edges end at the sense instant (benches)"}
+    for axes, edges in zip(panels, EDGES):
+        for number_, corner in enumerate(CORNERS):
+            if (corner, edges) in curves:
+                amplitude, rate = curves[(corner, edges)]
+                axes.plot(amplitude, rate, marker=".", markersize=3, label=corner,
+                          color=f"C{number_}")
+        axes.axvline(1e3 * RATED, color="black", linestyle="--", linewidth=0.8)
+        axes.annotate(f"{1e3 * RATED:.0f} mV", (1e3 * RATED, -38), xytext=(4, 0),
+                      textcoords="offset points", fontsize=8)
+        axes.axhline(RATE_LIMIT, color="grey", linestyle=":", linewidth=0.8)
+        axes.set_ylim(-40, 0.5)
+        axes.set_xlim(left=0)
+        axes.set_title(titles[edges], fontsize=9)
+        axes.set_xlabel("bounce on each rail (mV)")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=8)
+    panels[0].set_ylabel("log10 bit-error rate")
     figure_.text(0.01, 0.01, f"{command.strip('`')} at commit {commit[:10]}, plotted by "
                  "bocrin.ber.plot", fontsize=6, color="grey")
     figure_.tight_layout(rect=(0, 0.03, 1, 1))
@@ -537,8 +570,9 @@ def column_run(corner, amplitudes_run, out):
 
 class Runner:
     """Every corner's steps on one pool of worker processes, each worker one core: the model
-    bench and the wide grid, then the sweep's amplitudes a few ahead, then the column bench.
-    A sweep takes its outcomes in order of amplitude and drops those queued past its end."""
+    bench and the wide grid, then the amplitudes of both sweeps a few ahead, then the column
+    bench. A sweep takes its outcomes in order of amplitude and drops those queued past its
+    end."""
 
     def __init__(self, out, jobs):
         self.out = out
@@ -549,18 +583,18 @@ class Runner:
         self.running = {}
         self.state = {}
 
-    def submit(self, kind, corner, function, *args, index=None):
+    def submit(self, kind, key, function, *args, index=None):
         future = self.pool.submit(function, *args)
-        self.running[future] = (kind, corner, index)
+        self.running[future] = (kind, key, index)
 
-    def feed(self, corner):
-        """Keep up to jobs amplitudes of the corner queued."""
-        state = self.state[corner]
+    def feed(self, key):
+        """Keep up to jobs amplitudes of one sweep queued."""
+        state = self.state[key]
         while (state["next"] < len(state["amplitudes"])
                and state["next"] - state["settled"] < self.jobs):
             k = state["next"]
-            self.submit("point", corner, evaluate, state["path"], state["shifts"],
-                        state["amplitudes"][k], index=k)
+            self.submit("point", key, evaluate, state["path"], state["shifts"],
+                        state["amplitudes"][k], key[1], index=k)
             state["next"] += 1
 
     def prepared(self, corner, future):
@@ -572,20 +606,23 @@ class Runner:
         self.records[corner] = record
         if path is None:
             return
+        record["sweeps"] = {}
         listed, beyond = amplitudes(path)
-        self.sweeps[corner] = Sweep()
-        self.state[corner] = {"path": path, "shifts": shift_list, "amplitudes": listed,
-                              "beyond": beyond, "next": 0, "settled": 0, "outcomes": {},
-                              "cpu": 0.0}
-        if listed:
-            self.feed(corner)
-        else:
-            self.sweeps[corner].run_out(path, beyond)
-            self.finish(corner)
+        for edges in EDGES:
+            key = (corner, edges)
+            self.sweeps[key] = Sweep()
+            self.state[key] = {"path": path, "shifts": shift_list, "amplitudes": listed,
+                               "beyond": beyond, "next": 0, "settled": 0, "outcomes": {},
+                               "cpu": 0.0}
+            if listed:
+                self.feed(key)
+            else:
+                self.sweeps[key].run_out(path, beyond)
+                self.finish(key)
 
-    def point(self, corner, index, future):
-        state = self.state[corner]
-        if self.sweeps[corner].end:
+    def point(self, key, index, future):
+        state, result = self.state[key], self.sweeps[key]
+        if result.end:
             return
         try:
             outcome, cpu = future.result()
@@ -598,46 +635,51 @@ class Runner:
         while state["settled"] in state["outcomes"]:
             k = state["settled"]
             state["settled"] += 1
-            if self.sweeps[corner].add(state["amplitudes"][k], state["outcomes"].pop(k)):
+            if result.add(state["amplitudes"][k], state["outcomes"].pop(k)):
                 break
-        if not self.sweeps[corner].end and state["settled"] == len(state["amplitudes"]):
-            self.sweeps[corner].run_out(state["path"], state["beyond"])
-        if self.sweeps[corner].end:
-            self.finish(corner)
+        if not result.end and state["settled"] == len(state["amplitudes"]):
+            result.run_out(state["path"], state["beyond"])
+        if result.end:
+            self.finish(key)
         else:
-            self.feed(corner)
+            self.feed(key)
 
-    def finish(self, corner):
-        """A corner's sweep has ended: drop its queued amplitudes, record it, and start its
-        column bench."""
+    def finish(self, key):
+        """A sweep has ended: drop its queued amplitudes and record it. Once both sweeps of a
+        corner have ended, start its column bench."""
         for future, (kind, owner, _) in list(self.running.items()):
-            if kind == "point" and owner == corner and future.cancel():
+            if kind == "point" and owner == key and future.cancel():
                 del self.running[future]
-        result, state, record = self.sweeps[corner], self.state[corner], self.records[corner]
-        record["sweep_cpu_s"] = state["cpu"]
-        record["sweep"] = {"end": result.end, "detail": result.detail,
-                           "points": [asdict(point) for point in result.points]}
+        corner, edges = key
+        result, state, record = self.sweeps[key], self.state[key], self.records[corner]
+        record["sweeps"][edges] = {"end": result.end, "detail": result.detail,
+                                   "cpu_s": state["cpu"],
+                                   "points": [asdict(point) for point in result.points]}
         if result.end != "rate":
-            record["failures"].append(f"sweep: ended before the rate exceeded "
-                                      f"1e{RATE_LIMIT:.0f}: {result.detail}")
-        if corner not in COLUMN_CORNERS:
+            record["failures"].append(f"sweep with {EDGES[edges]}: ended before the rate "
+                                      f"exceeded 1e{RATE_LIMIT:.0f}: {result.detail}")
+        if corner not in COLUMN_CORNERS or len(record["sweeps"]) < len(EDGES):
             return
-        over = result.first_over()
-        run_at = [RATED] + ([over.amplitude] if over else [])
-        if over is None:
-            record["failures"].append("column bench: the sweep gave no amplitude over "
-                                      f"1e{RATE_LIMIT:.0f}, so it runs at 150 mV alone")
+
+        run_at = [RATED]
+        for edges in EDGES:
+            over = self.sweeps[(corner, edges)].first_over()
+            if over is None:
+                record["failures"].append(f"column bench: the sweep with {EDGES[edges]} gave "
+                                          f"no amplitude over 1e{RATE_LIMIT:.0f} to run it at")
+            elif all(abs(over.amplitude - amplitude) > 1e-9 for amplitude in run_at):
+                run_at.append(over.amplitude)
         record["model_reads"] = {}
-        for amplitude in run_at:
+        for amplitude in sorted(run_at):
             try:
                 record["model_reads"][f"{amplitude:.3f}"] = {
-                    "edges_3ns": [float(read.margin) for read in
-                                  model.bounce_reads(state["path"], amplitude)],
-                    "bench_edges": [float(read.margin) for read in
-                                    bench_edges_reads(state["path"], amplitude)]}
+                    "model_bench": [float(read.margin) for read in
+                                    model.bounce_reads(state["path"], amplitude)],
+                    "sense": [float(read.margin) for read in
+                              sense_edge_reads(state["path"], amplitude)]}
             except model.ModelError as error:
                 record["failures"].append(f"model reads at {1e3 * amplitude:.0f} mV: {error}")
-        self.submit("column", corner, column_run, corner, run_at, self.out)
+        self.submit("column", corner, column_run, corner, sorted(run_at), self.out)
 
     def run(self):
         with ProcessPoolExecutor(max_workers=self.jobs) as self.pool:
@@ -648,19 +690,19 @@ class Runner:
                 for future in done:
                     if future not in self.running:
                         continue
-                    kind, corner, index = self.running.pop(future)
+                    kind, key, index = self.running.pop(future)
                     if kind == "prepare":
-                        self.prepared(corner, future)
-                        print(f"ber: {corner} characterised", file=sys.stderr)
+                        self.prepared(key, future)
+                        print(f"ber: {key} characterised", file=sys.stderr)
                     elif kind == "point":
-                        self.point(corner, index, future)
+                        self.point(key, index, future)
                     else:
                         try:
-                            self.columns[corner] = future.result()
+                            self.columns[key] = future.result()
                         except Exception as error:
-                            self.columns[corner] = {"failures": [
+                            self.columns[key] = {"failures": [
                                 f"column bench: {type(error).__name__}: {error}"]}
-                        print(f"ber: {corner} column bench done", file=sys.stderr)
+                        print(f"ber: {key} column bench done", file=sys.stderr)
 
     def failures(self):
         found = [f"{corner}: {failure}" for corner in CORNERS
@@ -686,9 +728,18 @@ def git_state():
     return commit, dirty is None or bool(dirty)
 
 
-def point_at(record, amplitude):
-    return next((point for point in record.get("sweep", {}).get("points", [])
-                 if abs(point["amplitude"] - amplitude) < 1e-9), None)
+def point_at(record, edges, amplitude):
+    points = record.get("sweeps", {}).get(edges, {}).get("points", [])
+    return next((point for point in points if abs(point["amplitude"] - amplitude) < 1e-9), None)
+
+
+def first_over(record, edges):
+    points = record.get("sweeps", {}).get(edges, {}).get("points", [])
+    return next((point for point in points if point["error_log10"] > RATE_LIMIT), None)
+
+
+def millivolts(point, name):
+    return number(1e3 * point[name] if point else None)
 
 
 def report(records, columns, failures, command, commit, dirty, wall):
@@ -701,46 +752,62 @@ def report(records, columns, failures, command, commit, dirty, wall):
         "The read model of the farthest column takes its blocks' currents, trip point and delays "
         "from the model bench's decks, run again here on a supply grid that reaches further down "
         "than the bench's (from the corner supply in 0.1 V steps). A bounce moves each rail in by "
-        "the amplitude, so the macro sees S = VDD - 2 x amplitude, with the model bench's edges "
-        "(1 ns long, ending 3 ns after CLK). At each amplitude the rate is the likeliest error of "
-        "the four bounced reads, the normal tail of the margin over its spread from each device's "
-        "delvto (bocrin.modelbench.read_figures). The sweep steps the amplitude by "
-        f"{1e3 * AMPLITUDE_STEP:.0f} mV from 0 until the rate exceeds 1e{RATE_LIMIT:.0f}. A sweep "
-        "that runs out of characterised supply first is not a pass.",
+        "the amplitude, so the macro sees S = VDD - 2 x amplitude across edges 1 ns long. At each "
+        "amplitude the rate is the likeliest error of the four bounced reads, the normal tail of "
+        "the margin over its spread from each device's delvto (bocrin.modelbench.read_figures). "
+        f"The sweep steps the amplitude by {1e3 * AMPLITUDE_STEP:.0f} mV from 0 until the rate "
+        f"exceeds 1e{RATE_LIMIT:.0f}. A sweep that runs out of characterised supply first is "
+        "not a pass.",
+        "",
+        "Every corner is swept twice. The model bench ends the bounce edges 3 ns after CLK, but "
+        "the column and macro bounce benches end them at their own unbounced sense instant. With "
+        "the first placement a fast corner has sensed before its rails start to move, so the "
+        "second sweep ends the model's edges at its own unbounced sense instant as the benches "
+        "do.",
         "",
         "## Corners",
         "",
-        "| Corner | VDD (V) | Supplies (V) | Margin at 150 mV (mV) | Sigma (mV) | log10 rate "
-        "| Model bench margin (mV) | Model bench log10 rate | First amplitude over 1e-3 (mV) "
-        "| End of sweep |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "At 150 mV on each rail:",
+        "",
+        "| Corner | VDD (V) | Supplies (V) | Model bench margin (mV) | Model bench log10 rate "
+        "| Margin, 3 ns edges (mV) | Sigma (mV) | log10 rate | Margin, sense edges (mV) "
+        "| Sigma (mV) | log10 rate |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    ends = {"rate": "rate over 1e-3", "supplies": "supplies ran out, not a pass",
-            "model": "model error, not a pass"}
     for corner in CORNERS:
         record = records.get(corner, {})
         figures = record.get("model", {}).get("figures", {})
-        rated = point_at(record, RATED)
-        points = record.get("sweep", {}).get("points", [])
-        over = next((point for point in points if point["error_log10"] > RATE_LIMIT), None)
         supplies = record.get("wide", {}).get("supplies")
         span = f"{supplies[0]:.2f} to {supplies[-1]:.2f}" if supplies else "n/a"
-        end = record.get("sweep", {}).get("end")
-        lines.append(
-            f"| {corner} | {number(record.get('vdd'), 2)} | {span} "
-            f"| {number(1e3 * rated['margin'] if rated else None)} "
-            f"| {number(1e3 * rated['sigma'] if rated else None)} "
-            f"| {number(rated['error_log10'] if rated else None)} "
-            f"| {number(figures.get('brl_margin_mv'))} | {number(figures.get('ber_log10'))} "
-            f"| {number(1e3 * over['amplitude'] if over else None, 0)} "
-            f"| {ends.get(end, 'not swept')} |")
+        row = (f"| {corner} | {number(record.get('vdd'), 2)} | {span} "
+               f"| {number(figures.get('brl_margin_mv'))} | {number(figures.get('ber_log10'))} ")
+        for edges in EDGES:
+            rated = point_at(record, edges, RATED)
+            row += (f"| {millivolts(rated, 'margin')} | {millivolts(rated, 'sigma')} "
+                    f"| {number(rated['error_log10'] if rated else None)} ")
+        lines.append(row + "|")
+
+    ends = {"rate": "rate over 1e-3", "supplies": "supplies ran out, not a pass",
+            "model": "model error, not a pass"}
+    lines += ["", "Where the sweeps ended:", "",
+              "| Corner | First amplitude over 1e-3, 3 ns edges (mV) | End | First amplitude over "
+              "1e-3, sense edges (mV) | End |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        record = records.get(corner, {})
+        row = f"| {corner} "
+        for edges in EDGES:
+            over = first_over(record, edges)
+            end = record.get("sweeps", {}).get(edges, {}).get("end")
+            row += (f"| {number(1e3 * over['amplitude'] if over else None, 0)} "
+                    f"| {ends.get(end, 'not swept')} ")
+        lines.append(row + "|")
 
     lines += [
         "", "## Supply grid", "",
-        "The timing deck ends each run at a bound that grows as the supply falls, and it sets "
-        "every node from nodesets at the corner supply. The grid stops one step above the supply "
-        "where either gives out, and that step is run again alone at every corner. The CPU "
-        "columns are for the whole grid.", "",
+        "The timing deck ends each run at a bound that grows as the supply falls, and it starts "
+        "every run from nodesets at the corner supply. The grid stops where either gives out, "
+        "and the step below it is run again alone at every corner. The CPU columns are for the "
+        "whole grid.", "",
         "| Corner | Lowest (V) | CLK to RPH there (ns) | RPH to STROBE there (ns) "
         "| Read current at the trip point there (uA) | Column deck CPU (s) | Timing decks CPU (s) "
         "| One step lower |",
@@ -761,77 +828,83 @@ def report(records, columns, failures, command, commit, dirty, wall):
     lines += [
         "", "## Transistor column bench", "",
         "The column bench (column_bounce of signoff/column.toml, extracted, nominal) runs at "
-        "150 mV and at the model's first amplitude over 1e-3. Its bounce edges end at its own "
-        "unbounced sense instant, not 3 ns after CLK, so the model is also given with its edges "
-        "placed that way. Reads correct counts the five reads of row 15 (three of 1, two of 0) "
-        "whose Q is right before the next clock edge. A read whose STROBE never rises keeps the "
-        "Q of the read before it, so it shows in the margins, not in that count.", "",
+        "150 mV and at the first amplitude over 1e-3 of each sweep. Reads correct counts the "
+        "five reads of row 15 (three of 1, two of 0) whose Q is right before the next clock "
+        "edge. A read whose STROBE never rises keeps the Q of the read before it, so it shows "
+        "in the margins, not in that count.", "",
         "| Corner | Amplitude (mV) | Bench margin (mV) | Reads correct | Bench timer ratio "
-        "| Model margin (mV) | Model margin, bench's edges (mV) |",
+        "| Model margin, 3 ns edges (mV) | Model margin, sense edges (mV) |",
         "|---|---|---|---|---|---|---|"]
-    per_read = ["| Corner | Amplitude (mV) | Read | Bench (mV) | Model (mV) "
-                "| Model, bench's edges (mV) |", "|---|---|---|---|---|---|"]
+    per_read = ["| Corner | Amplitude (mV) | Read | Bench (mV) | Model, 3 ns edges (mV) "
+                "| Model, sense edges (mV) |", "|---|---|---|---|---|---|"]
     for corner in COLUMN_CORNERS:
-        record = records.get(corner, {})
         bench = columns.get(corner, {}).get("amplitudes", {})
-        modelled = record.get("model_reads", {})
+        modelled = records.get(corner, {}).get("model_reads", {})
         keys = sorted(set(bench) | set(modelled), key=float)
         if not keys:
             lines.append(f"| {corner} | not run | | | | | |")
         for key in keys:
             amplitude = float(key)
             found = bench.get(key, {})
-            point = point_at(record, amplitude)
-            reads = modelled.get(key, {})
-            own = min(reads["bench_edges"]) if reads else None
+            reads = modelled.get(key)
             correct = found.get("reads_correct")
+            least = {edges: (1e3 * min(reads[edges]) if reads else None) for edges in EDGES}
             lines.append(
                 f"| {corner} | {1e3 * amplitude:.0f} | {number(found.get('brl_margin_mv'))} "
                 f"| {'n/a' if correct is None else f'{correct:.0f} of {COLUMN_READS}'} "
-                f"| {number(found.get('timer_ratio'), 2)} "
-                f"| {number(1e3 * point['margin'] if point else None)} "
-                f"| {number(1e3 * own if own is not None else None)} |")
+                f"| {number(found.get('timer_ratio'), 2)} | {number(least['model_bench'])} "
+                f"| {number(least['sense'])} |")
             for k, name in enumerate(BOUNCED_READS):
                 measured = found.get("reads", {}).get(name)
                 per_read.append(
                     f"| {corner} | {1e3 * amplitude:.0f} | {name} "
                     f"| {number(1e3 * measured if measured is not None else None)} "
-                    f"| {number(1e3 * reads['edges_3ns'][k] if reads else None)} "
-                    f"| {number(1e3 * reads['bench_edges'][k] if reads else None)} |")
-    lines += ["", "Each bounced read on its own, the bench's margin from its waveform with the "
-              "trip table of its run (bocrin.margin on that read's window):", ""] + per_read
+                    f"| {number(1e3 * reads['model_bench'][k] if reads else None)} "
+                    f"| {number(1e3 * reads['sense'][k] if reads else None)} |")
+    lines += ["", "Each bounced read on its own, the bench's margin taken from its waveform and "
+              "the trip table of its run (bocrin.margin on that read's window):", ""] + per_read
 
     lines += ["", "## Cost", "",
-              "| Corner | Model bench CPU (s) | Wide grid CPU (s) | Sweep CPU (s) "
-              "| Column bench CPU (s) |", "|---|---|---|---|---|"]
+              "| Corner | Model bench CPU (s) | Wide grid CPU (s) | Sweep CPU, 3 ns edges (s) "
+              "| Sweep CPU, sense edges (s) | Column bench CPU (s) |",
+              "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         record = records.get(corner, {})
         wide = record.get("wide")
         wide_cpu = (wide["column_cpu_s"] + wide["timing_cpu_s"] + wide["below"]["cpu_s"]
                     if wide else None)
+        sweeps = record.get("sweeps", {})
         lines.append(f"| {corner} | {number(record.get('model', {}).get('cpu_s'), 0)} "
-                     f"| {number(wide_cpu, 0)} | {number(record.get('sweep_cpu_s'), 0)} "
+                     f"| {number(wide_cpu, 0)} "
+                     f"| {number(sweeps.get('model_bench', {}).get('cpu_s'), 0)} "
+                     f"| {number(sweeps.get('sense', {}).get('cpu_s'), 0)} "
                      f"| {number(columns.get(corner, {}).get('cpu_s'), 0)} |")
 
     lines += ["", "## Failures", ""]
     lines += [f"- {failure}" for failure in failures] or ["None."]
 
     for corner in CORNERS:
-        sweep_record = records.get(corner, {}).get("sweep")
-        lines += ["", f"## Sweep at {corner}", ""]
-        if not sweep_record:
+        sweeps = records.get(corner, {}).get("sweeps")
+        lines += ["", f"## Sweeps at {corner}", ""]
+        if not sweeps:
             lines.append("Not swept (see the failures).")
             continue
-        lines += [f"The sweep ended because {sweep_record['detail']}.", "",
-                  "| Amplitude (mV) | Margin (mV) | Sigma (mV) | log10 rate | Timer ratio "
-                  "| Least margin in the read of | Likeliest error in the read of |",
-                  "|---|---|---|---|---|---|---|"]
-        for point in sweep_record["points"]:
-            lines.append(
-                f"| {1e3 * point['amplitude']:.0f} | {1e3 * point['margin']:.1f} "
-                f"| {1e3 * point['sigma']:.2f} | {point['error_log10']:.2f} "
-                f"| {point['timer_ratio']:.2f} | {point['margin_read']} "
-                f"| {point['error_read']} |")
+        for edges in EDGES:
+            lines.append(f"With {EDGES[edges]}, the sweep ended because "
+                         f"{sweeps.get(edges, {}).get('detail', 'it did not run')}.")
+        lines += ["", "| Amplitude (mV) | Margin, 3 ns edges (mV) | Sigma (mV) | log10 rate "
+                  "| Likeliest error | Margin, sense edges (mV) | Sigma (mV) | log10 rate "
+                  "| Likeliest error |", "|---|---|---|---|---|---|---|---|---|"]
+        listed = sorted({round(point["amplitude"], 9) for edges in EDGES
+                         for point in sweeps.get(edges, {}).get("points", [])})
+        for amplitude in listed:
+            row = f"| {1e3 * amplitude:.0f} "
+            for edges in EDGES:
+                point = point_at(records[corner], edges, amplitude)
+                row += (f"| {millivolts(point, 'margin')} | {millivolts(point, 'sigma')} "
+                        f"| {number(point['error_log10'] if point else None, 2)} "
+                        f"| {point['error_read'] if point else ''} ")
+            lines.append(row + "|")
     return "\n".join(lines) + "\n"
 
 
@@ -880,8 +953,9 @@ def main(argv=None):
     runner.run()
     failures = runner.failures()
 
-    write_sweep(out / "sweep.csv", {corner: runner.sweeps[corner] for corner in CORNERS
-                                    if corner in runner.sweeps})
+    write_sweep(out / "sweep.csv", {key: runner.sweeps[key] for key in
+                                    ((corner, edges) for corner in CORNERS for edges in EDGES)
+                                    if key in runner.sweeps})
     (out / "results.json").write_text(json.dumps(
         {"command": command, "commit": commit, "records": runner.records,
          "columns": runner.columns}, indent=1) + "\n")

@@ -1,6 +1,7 @@
 import math
 import shutil
 from concurrent.futures import Future
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -90,11 +91,27 @@ def test_amplitudes_stop_at_the_lowest_supply():
         ber.amplitudes(path(), 0.0)
 
 
-def test_bench_edges_without_bounce_are_the_unbounced_reads():
-    margins = [read.margin for read in ber.bench_edges_reads(path(), 0.0)]
+def test_edges_at_the_sense_instant():
+    # The edges run from 0.4 to 1.4 ns. Falling, BRL ends at 0.3 + 2.2 a against a trip of
+    # 0.9 - a; rising, at 0.3 - 0.2 a against 0.9 V. A read of 0 keeps the precharge level.
+    margins = [read.margin for read in ber.sense_edge_reads(path(), 0.0)]
     assert margins == pytest.approx([0.6, 0.6, 0.9, 0.9], abs=1e-6)
-    bounced = [read.margin for read in ber.bench_edges_reads(path(), 0.1)]
-    assert min(bounced) < 0.6
+    margins = [read.margin for read in ber.sense_edge_reads(path(), 0.1)]
+    assert margins == pytest.approx([0.28, 0.62, 1.0, 0.7], abs=1e-5)
+
+
+def test_figures_with_edges_at_the_sense_instant():
+    values = ber.sense_edge_figures(path(), SENSE, 0.17)
+    assert values["margin"] == pytest.approx(0.6 - 3.2 * 0.17, abs=1e-5)
+    assert values["error_sigma"] == pytest.approx(0.02, rel=1e-6)
+    assert values["error_log10"] == pytest.approx(model.tail(0.056 / 0.02), abs=1e-3)
+    assert values["margin_read"] == values["error_read"] == "1 falling"
+    point, _ = ber.evaluate(path(), SENSE, 0.17, "sense")
+    assert point.error_log10 > ber.RATE_LIMIT
+    point, _ = ber.evaluate(path(), SENSE, 0.17, "model_bench")
+    assert point.error_log10 < ber.RATE_LIMIT
+    with pytest.raises(ber.BerError):
+        ber.evaluate(path(), SENSE, 0.17, "late")
 
 
 class Pool:
@@ -121,26 +138,28 @@ def test_runner_takes_outcomes_in_order_of_amplitude():
               for k, amplitude in enumerate([0.0, 0.01, 0.02])}
     runner = ber.Runner(Path("unused"), jobs=2)
     runner.pool = Pool()
-    runner.sweeps["ss_cold"] = ber.Sweep()
-    runner.state["ss_cold"] = {"path": read_path, "shifts": SENSE,
-                               "amplitudes": [0.0, 0.01, 0.02, 0.03], "beyond": 0.04,
-                               "next": 2, "settled": 0, "outcomes": {}, "cpu": 0.0}
+    key = ("ss_cold", "model_bench")
+    runner.records["ss_cold"]["sweeps"] = {}
+    runner.sweeps[key] = ber.Sweep()
+    runner.state[key] = {"path": read_path, "shifts": SENSE,
+                         "amplitudes": [0.0, 0.01, 0.02, 0.03], "beyond": 0.04,
+                         "next": 2, "settled": 0, "outcomes": {}, "cpu": 0.0}
 
     # the second amplitude comes back first and waits for the first
-    runner.point("ss_cold", 1, finished(points[1]))
-    assert runner.sweeps["ss_cold"].points == []
-    runner.point("ss_cold", 0, finished(points[0]))
-    assert [p.amplitude for p in runner.sweeps["ss_cold"].points] == [0.0, 0.01]
-    assert runner.pool.submitted == [0.02, 0.03]
+    runner.point(key, 1, finished(points[1]))
+    assert runner.sweeps[key].points == []
+    runner.point(key, 0, finished(points[0]))
+    assert [p.amplitude for p in runner.sweeps[key].points] == [0.0, 0.01]
+    assert runner.pool.submitted == ["model_bench", "model_bench"]
 
     # a model error at the third ends the sweep there, and the fourth is dropped
-    runner.point("ss_cold", 2, finished(model.ModelError("WRL rises late")))
-    sweep = runner.sweeps["ss_cold"]
+    runner.point(key, 2, finished(model.ModelError("WRL rises late")))
+    sweep = runner.sweeps[key]
     assert sweep.end == "model" and "20 mV" in sweep.detail
-    runner.point("ss_cold", 3, finished(points[2]))
+    runner.point(key, 3, finished(points[2]))
     assert len(sweep.points) == 2
     record = runner.records["ss_cold"]
-    assert record["sweep"]["end"] == "model"
+    assert record["sweeps"]["model_bench"]["end"] == "model"
     assert any("ended before the rate" in failure for failure in record["failures"])
 
 
@@ -148,12 +167,14 @@ def test_runner_runs_out_after_the_last_amplitude():
     read_path = path(knee=0.98)
     runner = ber.Runner(Path("unused"), jobs=2)
     runner.pool = Pool()
-    runner.sweeps["sf_hot"] = ber.Sweep()
-    runner.state["sf_hot"] = {"path": read_path, "shifts": SENSE, "amplitudes": [0.0],
-                              "beyond": 0.2, "next": 1, "settled": 0, "outcomes": {},
-                              "cpu": 0.0}
-    runner.point("sf_hot", 0, finished(ber.evaluate(read_path, SENSE, 0.0)))
-    assert runner.sweeps["sf_hot"].end == "supplies"
+    key = ("sf_hot", "sense")
+    runner.records["sf_hot"]["sweeps"] = {}
+    runner.sweeps[key] = ber.Sweep()
+    runner.state[key] = {"path": read_path, "shifts": SENSE, "amplitudes": [0.0],
+                         "beyond": 0.2, "next": 1, "settled": 0, "outcomes": {}, "cpu": 0.0}
+    runner.point(key, 0, finished(ber.evaluate(read_path, SENSE, 0.0, "sense")))
+    assert runner.sweeps[key].end == "supplies"
+    assert runner.records["sf_hot"]["sweeps"]["sense"]["end"] == "supplies"
     assert runner.records["sf_hot"]["failures"]
 
 
@@ -263,21 +284,23 @@ def test_printed_figures_ignore_other_lines_and_check_numbers():
 
 def test_sweep_file_round_trip(tmp_path, swept):
     result = swept
-    ber.write_sweep(tmp_path / "sweep.csv", {"tt": result})
+    ber.write_sweep(tmp_path / "sweep.csv", {("tt", "sense"): result})
     curves = ber.read_sweep(tmp_path / "sweep.csv")
-    amplitude, rate = curves["tt"]
+    amplitude, rate = curves[("tt", "sense")]
     assert amplitude == pytest.approx(np.arange(0, 190, 10))
     assert rate[-1] == pytest.approx(result.points[-1].error_log10, abs=1e-4)
 
 
 def test_read_sweep_of_a_good_file():
     curves = ber.read_sweep(CASES / "sweep_good.csv")
-    assert sorted(curves) == ["ss_cold", "tt"]
-    assert curves["ss_cold"][1] == pytest.approx([-23.0, -6.5, -1.6])
+    assert sorted(curves) == [("ss_cold", "sense"), ("tt", "model_bench"), ("tt", "sense")]
+    assert curves[("ss_cold", "sense")][1] == pytest.approx([-23.0, -6.5, -1.6])
+    assert curves[("tt", "model_bench")][0] == pytest.approx([0.0, 10.0])
 
 
 @pytest.mark.parametrize("case", ["sweep_header.csv", "sweep_number.csv", "sweep_order.csv",
-                                  "sweep_corner.csv", "sweep_fields.csv", "sweep_empty.csv",
+                                  "sweep_corner.csv", "sweep_edges.csv", "sweep_fields.csv",
+                                  "sweep_empty.csv",
                                   "no_such.csv"])
 def test_missing_or_garbled_sweep_file_fails(case):
     with pytest.raises(ber.BerError):
@@ -296,3 +319,30 @@ def test_plot_from_a_run_folder(tmp_path):
         ber.plot(tmp_path, tmp_path / "ber.png")
     assert ber.main(["--out", str(tmp_path / "empty"), "--plot", str(tmp_path / "x.png"),
                      "--replot"]) == 1
+
+
+# report
+
+def test_report_names_the_run_and_lists_the_failures(swept):
+    points = [asdict(point) for point in swept.points]
+    record = {"corner": "tt", "vdd": 1.8, "failures": [],
+              "model": {"cpu_s": 100.0, "figures": {"brl_margin_mv": 736.5, "ber_log10": -270.5}},
+              "sweeps": {"model_bench": {"end": "supplies", "detail": "it ran out", "cpu_s": 1.0,
+                                         "points": points[:16]},
+                         "sense": {"end": "rate", "detail": "it went over", "cpu_s": 1.0,
+                                   "points": points}},
+              "model_reads": {"0.180": {"model_bench": [0.6, 0.06, 0.9, 0.72],
+                                        "sense": [0.02, 0.64, 1.1, 0.54]}}}
+    columns = {"tt": {"cpu_s": 80.0, "amplitudes": {"0.180": {
+        "brl_margin_mv": 50.0, "reads_correct": 4.0, "timer_ratio": 1.2,
+        "reads": {"1 falling": 0.05, "1 rising": None, "0 falling": 0.9, "0 rising": 0.5}}}}}
+    text = ber.report({"tt": record}, columns, ["tt: sweep: it ran out"], "`make ber`",
+                      "0123abcd", False, 600.0)
+    assert "at commit 0123abcd in" not in text and "at commit 0123abcd," in text
+    assert "`make ber`" in text and "uncommitted" not in text
+    assert "| tt | 180 | 50.0 | 4 of 5 | 1.20 | 60.0 | 20.0 |" in text
+    assert "| tt | 180 | 1 rising | n/a | 60.0 | 640.0 |" in text
+    assert "| tt | n/a | supplies ran out, not a pass | 180 | rate over 1e-3 |" in text
+    assert "- tt: sweep: it ran out" in text
+    assert "| ff_hot | not characterised |" in text
+    assert "uncommitted" in ber.report({}, {}, [], "`make ber`", "0123abcd", True, 1.0)
