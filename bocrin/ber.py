@@ -407,17 +407,18 @@ def plot(folder, png):
                 axes.plot(amplitude, rate, marker=".", markersize=3, label=corner,
                           color=f"C{number_}")
         axes.axvline(1e3 * RATED, color="black", linestyle="--", linewidth=0.8)
-        axes.annotate(f"{1e3 * RATED:.0f} mV", (1e3 * RATED, -38), xytext=(4, 0),
-                      textcoords="offset points", fontsize=8)
+        axes.annotate(f"{1e3 * RATED:.0f} mV", (1e3 * RATED, 0.02), xytext=(4, 0),
+                      xycoords=axes.get_xaxis_transform(), textcoords="offset points",
+                      fontsize=8)
         axes.axhline(RATE_LIMIT, color="grey", linestyle=":", linewidth=0.8)
-        axes.set_ylim(-40, 0.5)
+        axes.set_ylim(-150, 2)
         axes.set_xlim(left=0)
         axes.set_title(titles[edges], fontsize=9)
         axes.set_xlabel("bounce on each rail (mV)")
         axes.grid(True, linewidth=0.3)
-        axes.legend(fontsize=8)
+        axes.legend(fontsize=8, loc="upper left")
     panels[0].set_ylabel("log10 bit-error rate")
-    figure_.text(0.01, 0.01, f"{command.strip('`')} at commit {commit[:10]}, plotted by "
+    figure_.text(0.01, 0.01, f"{command.replace('`', '')} at commit {commit[:10]}, plotted by "
                  "bocrin.ber.plot", fontsize=6, color="grey")
     figure_.tight_layout(rect=(0, 0.03, 1, 1))
     Path(png).parent.mkdir(parents=True, exist_ok=True)
