@@ -40,11 +40,10 @@ RATE_LIMIT = -3.0
 SUPPLY_STEP = 0.1
 LOWEST = {"tt": 0.6, "ss_cold": 0.92, "ff_hot": 0.78, "fs_hot": 0.62, "sf_hot": 0.52}
 
-# Where the bounce edges end. The model bench ends them 3 ns after CLK (model.BOUNCE_END), while
-# the column and macro bounce benches end them at their own unbounced sense instant, so each
-# corner is swept with both.
-EDGES = {"model_bench": "edges ending 3 ns after CLK, as in the model bench",
-         "sense": "edges ending at the unbounced sense instant, as in the transistor benches"}
+# Where the bounce edges end: at the unbounced sense instant, as the model bench and the
+# transistor bounce benches place them
+EDGES = {"sense": "edges ending at the unbounced sense instant, as in the model bench and the "
+                  "transistor benches"}
 
 MODEL_FIGURES = ("brl_margin_mv", "margin_sigma_mv", "ber_log10", "timer_ratio", "sense_ns",
                  "access_ns")
@@ -279,32 +278,18 @@ def amplitudes(path, step=AMPLITUDE_STEP):
         k += 1
 
 
-def sense_edge_figures(path, shift_list, amplitude):
-    """modelbench.read_figures with the bounce edges ending at the unbounced sense instant of the
-    nominal path."""
-    bounced = sense_edge_reads(path, amplitude)
-    least = model.worst(bounced, lambda read: read.margin)
-    ratio = model.worst([model.read(path, 1)] + [read for read in bounced if read.value == 1],
-                        lambda read: read.timer_ratio)
-    errors = []
-    for result in bounced:
-        sigma, _ = model.margin_sigma(path, shift_list, result.value, result.bounce)
-        errors.append((model.error_log10(result.margin, sigma), sigma, result))
-    error_log10, sigma, likeliest = max(errors, key=lambda item: item[0])
-    return {"margin": least.margin, "margin_read": f"{least.value} {least.bounce.shape}",
-            "ratio": ratio.timer_ratio, "error_log10": error_log10, "error_sigma": sigma,
-            "error_read": f"{likeliest.value} {likeliest.bounce.shape}"}
-
-
-def evaluate(path, shift_list, amplitude, edges="model_bench"):
-    """The model's figures at one amplitude, and the CPU seconds they took."""
+def evaluate(path, shift_list, amplitude, edges="sense"):
+    """The model's figures at one amplitude, and the CPU seconds they took. A read that never
+    senses, its strobe later than the clock's high phase, is an error for certain."""
     start = time.process_time()
-    if edges == "model_bench":
-        values = modelbench.read_figures(path, shift_list, amplitude)
-    elif edges == "sense":
-        values = sense_edge_figures(path, shift_list, amplitude)
-    else:
+    if edges not in EDGES:
         raise BerError(f"edges {edges!r}")
+    try:
+        values = modelbench.read_figures(path, shift_list, amplitude)
+    except model.NoSense:
+        point = Point(amplitude=amplitude, margin=math.nan, sigma=math.nan, error_log10=0.0,
+                      timer_ratio=0.0, margin_read="no strobe", error_read="no strobe")
+        return point, time.process_time() - start
     point = Point(amplitude=amplitude, margin=float(values["margin"]),
                   sigma=float(values["error_sigma"]), error_log10=float(values["error_log10"]),
                   timer_ratio=float(values["ratio"]), margin_read=values["margin_read"],
@@ -312,7 +297,7 @@ def evaluate(path, shift_list, amplitude, edges="model_bench"):
     return point, time.process_time() - start
 
 
-def sweep(path, shift_list, step=AMPLITUDE_STEP, limit=RATE_LIMIT, edges="model_bench"):
+def sweep(path, shift_list, step=AMPLITUDE_STEP, limit=RATE_LIMIT, edges="sense"):
     """Margin, its sigma and the log10 bit-error rate from an amplitude of 0 up in steps, until
     the rate exceeds 10^limit, the supply leaves the characterised range or the model fails."""
     result = Sweep()
@@ -328,12 +313,22 @@ def sweep(path, shift_list, step=AMPLITUDE_STEP, limit=RATE_LIMIT, edges="model_
     return result
 
 
-def sense_edge_reads(path, amplitude):
-    """The model's four bounced reads with the edges ending at its own unbounced sense instant,
-    as the column bench places them, in place of 3 ns after CLK."""
-    end = model.read(path, 1).sense
-    return [model.read(path, value, model.Bounce(amplitude, shape, end=end))
-            for value in (1, 0) for shape in ("falling", "rising")]
+def read_margins(path, amplitude):
+    """The model's margin of each of the four bounced reads (model.bounce_reads order), None for
+    a read that never senses."""
+    try:
+        instant = model.read(path, 1).sense
+    except model.NoSense:
+        return [None] * 4
+    margins = []
+    for value in (1, 0):
+        for shape in ("falling", "rising"):
+            try:
+                bounce = model.Bounce(amplitude, shape, end=instant)
+                margins.append(float(model.read(path, value, bounce).margin))
+            except model.NoSense:
+                margins.append(None)
+    return margins
 
 
 def write_sweep(path, sweeps):
@@ -397,9 +392,10 @@ def plot(folder, png):
 
     curves = read_sweep(Path(folder) / "sweep.csv")
     command, commit = run_named(Path(folder) / "results.json")
-    figure_, panels = plt.subplots(1, len(EDGES), figsize=(9, 4), dpi=90, sharey=True)
-    titles = {"model_bench": "edges end 3 ns after CLK (model bench)",
-              "sense": "edges end at the sense instant (benches)"}
+    figure_, panels = plt.subplots(1, len(EDGES), figsize=(6, 4), dpi=90, sharey=True,
+                                   squeeze=False)
+    panels = panels[0]
+    titles = {"sense": "bounce edges end at the sense instant"}
     for axes, edges in zip(panels, EDGES):
         for number_, corner in enumerate(CORNERS):
             if (corner, edges) in curves:
@@ -674,10 +670,7 @@ class Runner:
         for amplitude in sorted(run_at):
             try:
                 record["model_reads"][f"{amplitude:.3f}"] = {
-                    "model_bench": [float(read.margin) for read in
-                                    model.bounce_reads(state["path"], amplitude)],
-                    "sense": [float(read.margin) for read in
-                              sense_edge_reads(state["path"], amplitude)]}
+                    "sense": read_margins(state["path"], amplitude)}
             except model.ModelError as error:
                 record["failures"].append(f"model reads at {1e3 * amplitude:.0f} mV: {error}")
         self.submit("column", corner, column_run, corner, sorted(run_at), self.out)
@@ -740,7 +733,15 @@ def first_over(record, edges):
 
 
 def millivolts(point, name):
-    return number(1e3 * point[name] if point else None)
+    if not point or point[name] is None or not math.isfinite(point[name]):
+        return "n/a"
+    return number(1e3 * point[name])
+
+
+def modelled_read(reads, k):
+    if not reads or reads["sense"][k] is None:
+        return "no strobe" if reads else "n/a"
+    return number(1e3 * reads["sense"][k])
 
 
 def report(records, columns, failures, command, commit, dirty, wall):
@@ -760,20 +761,17 @@ def report(records, columns, failures, command, commit, dirty, wall):
         f"exceeds 1e{RATE_LIMIT:.0f}. A sweep that runs out of characterised supply first is "
         "not a pass.",
         "",
-        "Every corner is swept twice. The model bench ends the bounce edges 3 ns after CLK, but "
-        "the column and macro bounce benches end them at their own unbounced sense instant. With "
-        "the first placement a fast corner has sensed before its rails start to move, so the "
-        "second sweep ends the model's edges at its own unbounced sense instant as the benches "
-        "do.",
+        "The bounce edges end at the model's own unbounced sense instant, as the model bench "
+        "and the transistor bounce benches place them. A read whose strobe would rise after the "
+        "clock falls never senses, and counts as an error for certain (log10 rate 0).",
         "",
         "## Corners",
         "",
         "At 150 mV on each rail:",
         "",
         "| Corner | VDD (V) | Supplies (V) | Model bench margin (mV) | Model bench log10 rate "
-        "| Margin, 3 ns edges (mV) | Sigma (mV) | log10 rate | Margin, sense edges (mV) "
-        "| Sigma (mV) | log10 rate |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Margin (mV) | Sigma (mV) | log10 rate |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         record = records.get(corner, {})
@@ -791,8 +789,7 @@ def report(records, columns, failures, command, commit, dirty, wall):
     ends = {"rate": "rate over 1e-3", "supplies": "supplies ran out, not a pass",
             "model": "model error, not a pass"}
     lines += ["", "Where the sweeps ended:", "",
-              "| Corner | First amplitude over 1e-3, 3 ns edges (mV) | End | First amplitude over "
-              "1e-3, sense edges (mV) | End |", "|---|---|---|---|---|"]
+              "| Corner | First amplitude over 1e-3 (mV) | End |", "|---|---|---|"]
     for corner in CORNERS:
         record = records.get(corner, {})
         row = f"| {corner} "
@@ -834,41 +831,41 @@ def report(records, columns, failures, command, commit, dirty, wall):
         "edge. A read whose STROBE never rises keeps the Q of the read before it, so it shows "
         "in the margins, not in that count.", "",
         "| Corner | Amplitude (mV) | Bench margin (mV) | Reads correct | Bench timer ratio "
-        "| Model margin, 3 ns edges (mV) | Model margin, sense edges (mV) |",
-        "|---|---|---|---|---|---|---|"]
-    per_read = ["| Corner | Amplitude (mV) | Read | Bench (mV) | Model, 3 ns edges (mV) "
-                "| Model, sense edges (mV) |", "|---|---|---|---|---|---|"]
+        "| Model margin (mV) |",
+        "|---|---|---|---|---|---|"]
+    per_read = ["| Corner | Amplitude (mV) | Read | Bench (mV) | Model (mV) |",
+                "|---|---|---|---|---|"]
     for corner in COLUMN_CORNERS:
         bench = columns.get(corner, {}).get("amplitudes", {})
         modelled = records.get(corner, {}).get("model_reads", {})
         keys = sorted(set(bench) | set(modelled), key=float)
         if not keys:
-            lines.append(f"| {corner} | not run | | | | | |")
+            lines.append(f"| {corner} | not run | | | | |")
         for key in keys:
             amplitude = float(key)
             found = bench.get(key, {})
             reads = modelled.get(key)
             correct = found.get("reads_correct")
-            least = {edges: (1e3 * min(reads[edges]) if reads else None) for edges in EDGES}
+            least = {edges: (1e3 * min(m for m in reads[edges] if m is not None)
+                             if reads and any(m is not None for m in reads[edges]) else None)
+                     for edges in EDGES}
             lines.append(
                 f"| {corner} | {1e3 * amplitude:.0f} | {number(found.get('brl_margin_mv'))} "
                 f"| {'n/a' if correct is None else f'{correct:.0f} of {COLUMN_READS}'} "
-                f"| {number(found.get('timer_ratio'), 2)} | {number(least['model_bench'])} "
-                f"| {number(least['sense'])} |")
+                f"| {number(found.get('timer_ratio'), 2)} | {number(least['sense'])} |")
             for k, name in enumerate(BOUNCED_READS):
                 measured = found.get("reads", {}).get(name)
                 per_read.append(
                     f"| {corner} | {1e3 * amplitude:.0f} | {name} "
                     f"| {number(1e3 * measured if measured is not None else None)} "
-                    f"| {number(1e3 * reads['model_bench'][k] if reads else None)} "
-                    f"| {number(1e3 * reads['sense'][k] if reads else None)} |")
+                    f"| {modelled_read(reads, k)} |")
     lines += ["", "Each bounced read on its own, the bench's margin taken from its waveform and "
               "the trip table of its run (bocrin.margin on that read's window):", ""] + per_read
 
     lines += ["", "## Cost", "",
-              "| Corner | Model bench CPU (s) | Wide grid CPU (s) | Sweep CPU, 3 ns edges (s) "
-              "| Sweep CPU, sense edges (s) | Column bench CPU (s) |",
-              "|---|---|---|---|---|---|"]
+              "| Corner | Model bench CPU (s) | Wide grid CPU (s) | Sweep CPU (s) "
+              "| Column bench CPU (s) |",
+              "|---|---|---|---|---|"]
     for corner in CORNERS:
         record = records.get(corner, {})
         wide = record.get("wide")
@@ -877,7 +874,6 @@ def report(records, columns, failures, command, commit, dirty, wall):
         sweeps = record.get("sweeps", {})
         lines.append(f"| {corner} | {number(record.get('model', {}).get('cpu_s'), 0)} "
                      f"| {number(wide_cpu, 0)} "
-                     f"| {number(sweeps.get('model_bench', {}).get('cpu_s'), 0)} "
                      f"| {number(sweeps.get('sense', {}).get('cpu_s'), 0)} "
                      f"| {number(columns.get(corner, {}).get('cpu_s'), 0)} |")
 
@@ -893,9 +889,8 @@ def report(records, columns, failures, command, commit, dirty, wall):
         for edges in EDGES:
             lines.append(f"With {EDGES[edges]}, the sweep ended because "
                          f"{sweeps.get(edges, {}).get('detail', 'it did not run')}.")
-        lines += ["", "| Amplitude (mV) | Margin, 3 ns edges (mV) | Sigma (mV) | log10 rate "
-                  "| Likeliest error | Margin, sense edges (mV) | Sigma (mV) | log10 rate "
-                  "| Likeliest error |", "|---|---|---|---|---|---|---|---|---|"]
+        lines += ["", "| Amplitude (mV) | Margin (mV) | Sigma (mV) | log10 rate "
+                  "| Likeliest error |", "|---|---|---|---|---|"]
         listed = sorted({round(point["amplitude"], 9) for edges in EDGES
                          for point in sweeps.get(edges, {}).get("points", [])})
         for amplitude in listed:

@@ -22,9 +22,17 @@ LONGEST = 30e-9
 # cells of the macro, for its retention failure probability
 CELLS = 256
 
+# STROBE falls with RPH when CLK falls, so a read must sense while CLK is high: half of the
+# 20 ns cycle at 50 MHz (s)
+HIGH_TIME = 10e-9
+
 
 class ModelError(ValueError):
     pass
+
+
+class NoSense(ModelError):
+    """A read whose strobe does not rise while CLK is high, so it never senses."""
 
 
 def _check_axis(name, values, least=2):
@@ -217,7 +225,7 @@ def _delay_end(path, name, bounce, start):
         progress += rate * STEP
         time += STEP
         if time > LONGEST:
-            raise ModelError(f"{name} does not end within {LONGEST * 1e9:g} ns")
+            raise NoSense(f"{name} does not end within {LONGEST * 1e9:g} ns")
     return time
 
 
@@ -263,6 +271,9 @@ def read(path, value, bounce=None, drop=SENSE_DROP):
     rph = _delay_end(path, "t_phase", bounce, 0.0)
     wrl = _delay_end(path, "t_wrl", bounce, rph)
     sense = _delay_end(path, "t_timer", bounce, rph)
+    if sense > HIGH_TIME:
+        raise NoSense(f"STROBE would rise {1e9 * sense:.2f} ns after CLK, after CLK falls at "
+                      f"{1e9 * HIGH_TIME:g} ns")
     if wrl >= sense:
         raise ModelError(f"WRL rises {1e9 * (wrl - sense):.3f} ns after the sense instant")
 

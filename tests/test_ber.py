@@ -1,13 +1,13 @@
 import math
 import shutil
 from concurrent.futures import Future
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bocrin import ber, model
+from bocrin import modelbench, ber, model
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "ber"
@@ -45,39 +45,45 @@ def swept():
 def test_sweep_ends_at_the_first_rate_over_the_limit(swept):
     result = swept
     assert result.end == "rate"
-    # 0.6 - 3 a reaches 3 sigma (60 mV) at 180 mV
-    assert [round(1e3 * point.amplitude) for point in result.points] == list(range(0, 190, 10))
-    assert result.first_over().amplitude == pytest.approx(0.18)
+    # the read of 1 under the falling edge, 0.6 - 3.2 a, is below 3 sigma (60 mV) from 170 mV
+    assert [round(1e3 * point.amplitude) for point in result.points] == list(range(0, 180, 10))
+    assert result.first_over().amplitude == pytest.approx(0.17)
     last, before = result.points[-1], result.points[-2]
-    assert last.margin == pytest.approx(0.06, abs=1e-6)
+    assert last.margin == pytest.approx(0.056, abs=1e-6)
     assert last.sigma == pytest.approx(0.02, rel=1e-6)
-    assert last.error_log10 == pytest.approx(math.log10(1.3499e-3), abs=1e-3)
-    assert before.error_log10 == pytest.approx(model.tail(4.5), abs=1e-3)
-    assert last.margin_read == "1 rising" and last.error_read == "1 rising"
+    assert last.error_log10 == pytest.approx(model.tail(2.8), abs=1e-3)
+    assert before.error_log10 == pytest.approx(model.tail(4.4), abs=1e-3)
+    assert last.margin_read == "1 falling" and last.error_read == "1 falling"
 
 
-def test_margin_falls_three_times_as_fast_as_the_bounce(swept):
+def test_margin_falls_faster_than_the_bounce(swept):
     points = swept.points
     assert points[0].margin == pytest.approx(0.6, abs=1e-6)
-    assert points[10].margin == pytest.approx(0.3, abs=1e-6)
+    assert points[10].margin == pytest.approx(0.28, abs=1e-6)
     assert all(a.margin > b.margin for a, b in zip(points, points[1:]))
 
 
 def test_sweep_that_runs_out_of_supplies_ends_without_a_rate():
-    # a knee of 0.98 V leaves 140 mV of margin at 1.4 V, 7 sigma
+    # a knee of 0.98 V leaves 100 mV of margin at 200 mV, 5 sigma
     result = ber.sweep(path(knee=0.98), SENSE)
     assert result.end == "supplies"
     assert len(result.points) == 21
     assert result.points[-1].amplitude == pytest.approx(0.2)
-    assert result.points[-1].margin == pytest.approx(0.14, abs=1e-6)
+    assert result.points[-1].margin == pytest.approx(0.1, abs=1e-6)
     assert result.first_over() is None
     assert "210 mV" in result.detail and "1.40 V" in result.detail
 
 
-def test_sweep_ends_where_the_model_fails():
-    # the word line takes 100 ns at 1.4 V, so from 160 mV it rises after the sense instant
-    slow = np.array([100e-9, 0.1e-9, 0.1e-9, 0.1e-9, 0.1e-9])
-    result = ber.sweep(path(knee=0.98, t_wrl=slow), SENSE)
+def test_sweep_ends_where_the_model_fails(monkeypatch):
+    original = modelbench.read_figures
+
+    def failing(read_path, shifts, amplitude):
+        if amplitude > 0.155:
+            raise model.ModelError("WRL rises after the sense instant")
+        return original(read_path, shifts, amplitude)
+
+    monkeypatch.setattr(modelbench, "read_figures", failing)
+    result = ber.sweep(path(knee=0.98), SENSE)
     assert result.end == "model"
     assert len(result.points) == 16
     assert "160 mV" in result.detail and "sense instant" in result.detail
@@ -94,24 +100,31 @@ def test_amplitudes_stop_at_the_lowest_supply():
 def test_edges_at_the_sense_instant():
     # The edges run from 0.4 to 1.4 ns. Falling, BRL ends at 0.3 + 2.2 a against a trip of
     # 0.9 - a; rising, at 0.3 - 0.2 a against 0.9 V. A read of 0 keeps the precharge level.
-    margins = [read.margin for read in ber.sense_edge_reads(path(), 0.0)]
+    margins = ber.read_margins(path(), 0.0)
     assert margins == pytest.approx([0.6, 0.6, 0.9, 0.9], abs=1e-6)
-    margins = [read.margin for read in ber.sense_edge_reads(path(), 0.1)]
+    margins = ber.read_margins(path(), 0.1)
     assert margins == pytest.approx([0.28, 0.62, 1.0, 0.7], abs=1e-5)
 
 
 def test_figures_with_edges_at_the_sense_instant():
-    values = ber.sense_edge_figures(path(), SENSE, 0.17)
+    values = modelbench.read_figures(path(), SENSE, 0.17)
     assert values["margin"] == pytest.approx(0.6 - 3.2 * 0.17, abs=1e-5)
     assert values["error_sigma"] == pytest.approx(0.02, rel=1e-6)
     assert values["error_log10"] == pytest.approx(model.tail(0.056 / 0.02), abs=1e-3)
     assert values["margin_read"] == values["error_read"] == "1 falling"
     point, _ = ber.evaluate(path(), SENSE, 0.17, "sense")
     assert point.error_log10 > ber.RATE_LIMIT
-    point, _ = ber.evaluate(path(), SENSE, 0.17, "model_bench")
+    point, _ = ber.evaluate(path(), SENSE, 0.05, "sense")
     assert point.error_log10 < ber.RATE_LIMIT
     with pytest.raises(ber.BerError):
         ber.evaluate(path(), SENSE, 0.17, "late")
+
+
+def test_a_read_that_never_senses_is_an_error_for_certain():
+    slow = replace(path(), t_timer=np.full(len(SUPPLIES), 9.7e-9))
+    point, _ = ber.evaluate(slow, SENSE, 0.0)
+    assert point.error_log10 == 0.0 and point.error_read == "no strobe"
+    assert ber.read_margins(slow, 0.0) == [None, None, None, None]
 
 
 class Pool:
@@ -138,7 +151,7 @@ def test_runner_takes_outcomes_in_order_of_amplitude():
               for k, amplitude in enumerate([0.0, 0.01, 0.02])}
     runner = ber.Runner(Path("unused"), jobs=2)
     runner.pool = Pool()
-    key = ("ss_cold", "model_bench")
+    key = ("ss_cold", "sense")
     runner.records["ss_cold"]["sweeps"] = {}
     runner.sweeps[key] = ber.Sweep()
     runner.state[key] = {"path": read_path, "shifts": SENSE,
@@ -150,7 +163,7 @@ def test_runner_takes_outcomes_in_order_of_amplitude():
     assert runner.sweeps[key].points == []
     runner.point(key, 0, finished(points[0]))
     assert [p.amplitude for p in runner.sweeps[key].points] == [0.0, 0.01]
-    assert runner.pool.submitted == ["model_bench", "model_bench"]
+    assert runner.pool.submitted == ["sense", "sense"]
 
     # a model error at the third ends the sweep there, and the fourth is dropped
     runner.point(key, 2, finished(model.ModelError("WRL rises late")))
@@ -159,7 +172,7 @@ def test_runner_takes_outcomes_in_order_of_amplitude():
     runner.point(key, 3, finished(points[2]))
     assert len(sweep.points) == 2
     record = runner.records["ss_cold"]
-    assert record["sweeps"]["model_bench"]["end"] == "model"
+    assert record["sweeps"]["sense"]["end"] == "model"
     assert any("ended before the rate" in failure for failure in record["failures"])
 
 
@@ -287,15 +300,15 @@ def test_sweep_file_round_trip(tmp_path, swept):
     ber.write_sweep(tmp_path / "sweep.csv", {("tt", "sense"): result})
     curves = ber.read_sweep(tmp_path / "sweep.csv")
     amplitude, rate = curves[("tt", "sense")]
-    assert amplitude == pytest.approx(np.arange(0, 190, 10))
+    assert amplitude == pytest.approx(np.arange(0, 180, 10))
     assert rate[-1] == pytest.approx(result.points[-1].error_log10, abs=1e-4)
 
 
 def test_read_sweep_of_a_good_file():
     curves = ber.read_sweep(CASES / "sweep_good.csv")
-    assert sorted(curves) == [("ss_cold", "sense"), ("tt", "model_bench"), ("tt", "sense")]
+    assert sorted(curves) == [("ss_cold", "sense"), ("tt", "sense")]
     assert curves[("ss_cold", "sense")][1] == pytest.approx([-23.0, -6.5, -1.6])
-    assert curves[("tt", "model_bench")][0] == pytest.approx([0.0, 10.0])
+    assert curves[("tt", "sense")][0] == pytest.approx([0.0, 10.0, 20.0])
 
 
 @pytest.mark.parametrize("case", ["sweep_header.csv", "sweep_number.csv", "sweep_order.csv",
@@ -327,12 +340,9 @@ def test_report_names_the_run_and_lists_the_failures(swept):
     points = [asdict(point) for point in swept.points]
     record = {"corner": "tt", "vdd": 1.8, "failures": [],
               "model": {"cpu_s": 100.0, "figures": {"brl_margin_mv": 736.5, "ber_log10": -270.5}},
-              "sweeps": {"model_bench": {"end": "supplies", "detail": "it ran out", "cpu_s": 1.0,
-                                         "points": points[:16]},
-                         "sense": {"end": "rate", "detail": "it went over", "cpu_s": 1.0,
+              "sweeps": {"sense": {"end": "rate", "detail": "it went over", "cpu_s": 1.0,
                                    "points": points}},
-              "model_reads": {"0.180": {"model_bench": [0.6, 0.06, 0.9, 0.72],
-                                        "sense": [0.02, 0.64, 1.1, 0.54]}}}
+              "model_reads": {"0.180": {"sense": [0.02, None, 1.1, 0.54]}}}
     columns = {"tt": {"cpu_s": 80.0, "amplitudes": {"0.180": {
         "brl_margin_mv": 50.0, "reads_correct": 4.0, "timer_ratio": 1.2,
         "reads": {"1 falling": 0.05, "1 rising": None, "0 falling": 0.9, "0 rising": 0.5}}}}}
@@ -340,9 +350,10 @@ def test_report_names_the_run_and_lists_the_failures(swept):
                       "0123abcd", False, 600.0)
     assert "at commit 0123abcd in" not in text and "at commit 0123abcd," in text
     assert "`make ber`" in text and "uncommitted" not in text
-    assert "| tt | 180 | 50.0 | 4 of 5 | 1.20 | 60.0 | 20.0 |" in text
-    assert "| tt | 180 | 1 rising | n/a | 60.0 | 640.0 |" in text
-    assert "| tt | n/a | supplies ran out, not a pass | 180 | rate over 1e-3 |" in text
+    assert "| tt | 180 | 50.0 | 4 of 5 | 1.20 | 20.0 |" in text
+    assert "| tt | 180 | 1 rising | n/a | no strobe |" in text
+    assert "| tt | 180 | 1 falling | 50.0 | 20.0 |" in text
+    assert "| tt | 170 | rate over 1e-3 |" in text
     assert "- tt: sweep: it ran out" in text
     assert "| ff_hot | not characterised |" in text
     assert "uncommitted" in ber.report({}, {}, [], "`make ber`", "0123abcd", True, 1.0)

@@ -242,3 +242,10 @@ def test_bounce_edges_end_at_the_unbounced_sense_instant():
         assert result.bounce.amplitude == 0.15
     assert {(r.value, r.bounce.shape) for r in reads} == {
         (1, "falling"), (1, "rising"), (0, "falling"), (0, "rising")}
+
+
+def test_a_strobe_after_the_clock_falls_never_senses():
+    slow = path(t_timer=np.full(5, 9.7e-9))
+    with pytest.raises(model.NoSense):
+        model.read(slow, 1)
+    assert model.read(path(t_timer=np.full(5, 9.5e-9)), 0).sense == pytest.approx(9.9e-9)
