@@ -180,7 +180,10 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        at one larger amplitude that causes errors.
      - Model command bench (read current, VGND and timer against supply, integrated through the
        bounce waveform of the benches) and ``make ber``.
-     - MAKEBER_STATUS
+     - Closed. The model bench's margin under 150 mV lies 1 to 13 mV below the transistor column
+       bench at the four corners where it gives a figure, and ``make ber`` at commit e8d28e3 found
+       the first rate over 1e-3 at 270 to 440 mV (none up to 600 mV at ff_hot), where the
+       transistor column bench misread too at tt and fs_hot (doc/model.rst).
    * - C1
      - medium
      - Predecoders gated by the access phase switch on every access, and the decoder drew 0.64 pJ

@@ -227,6 +227,59 @@ failed.
 Bit-error sweep
 ---------------
 
-``make ber`` sweeps the bit-error rate against the bounce amplitude at every corner with a wider
-supply grid, and runs the transistor column bench at 150 mV and at the smallest amplitude at
-which the model's rate exceeds 1e-3, at tt and fs_hot.
+``make ber`` (``bocrin/ber.py``) runs the model bench at every corner, characterises the blocks
+again on a wider supply grid (down to the lowest supply at which the timing deck still starts
+in its state, 0.52 to 0.92 V), and steps the bounce amplitude by 10 mV from 0 until the model's
+bit-error rate exceeds 1e-3. A read whose strobe would rise after the clock falls never senses
+and counts as an error for certain, and so does an amplitude at which a one-sigma shift of a
+timer device pushes the strobe there. It then runs the transistor column bench at tt and
+fs_hot, without mismatch, at 150 mV and at the first amplitude over 1e-3. The run below is
+``make ber`` at commit e8d28e3 (18.7 min of wall time on five cores, 84 CPU minutes); its full
+report is build/ber/ber.md and its plot doc/plots/ber.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - log10 BER at 150 mV
+     - First amplitude over 1e-3 (mV)
+     - Likeliest error there
+   * - tt
+     - -296.8
+     - 440
+     - no strobe
+   * - ss_cold
+     - -75.6
+     - 270
+     - no strobe
+   * - ff_hot
+     - -437.7
+     - none up to 600
+     - none (the characterised supplies end at 0.78 V, where the sweep ended: not a pass)
+   * - fs_hot
+     - -133.9
+     - 380
+     - no strobe
+   * - sf_hot
+     - -280.8
+     - 430
+     - no strobe
+
+Up to these amplitudes the margin falls slowly and its sigma stays near 20 to 35 mV, so the rate
+stays below 1e-45 until the strobe itself runs out of time: with both rails bounced by 440 mV at
+tt the macro sees 0.92 V, where the phase and the strobe timer together take most of the
+clock's 10 ns high phase. At tt and fs_hot the nominal reads still sense at the failing
+amplitude, and it is a one-sigma shift of a timer device that pushes the strobe past the clock's
+fall. The failure is the timing of the read, not the BRL margin.
+
+The transistor column bench agrees. At 150 mV it read all five reads correctly at tt and fs_hot,
+and its four bounced reads lay within 1.6 mV of the model's for the reads of 1 and within 4 to
+36 mV for the reads of 0 (the model keeping BRL where the bounced precharge left it, so it is
+the lower of the two in the worst read at fs_hot, 504.8 against 517.5 mV). At the model's
+failing amplitudes the bench misread as well: at 440 mV at tt the read of 1 that starts bounced
+raised no strobe, and at 380 mV at fs_hot the two reads under the falling edge raised none, so
+each read 4 of its 5 reads correctly. Where the bench did strobe, its margins lay within 1 mV of
+the model's for the read of 1 under the falling edge at tt (439.9 against 440.5 mV) and for the
+read of 1 that starts bounced at fs_hot (995.3 against 995.8 mV). The run lists twelve failures,
+every one a consequence of these misreads (the bench's margin post script and its exit status
+at those amplitudes) or of the ff_hot sweep running out of supply.

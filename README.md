@@ -140,7 +140,9 @@ memory of each bench.
 
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, `make block
 DECK=benches/blocks/control.sp CORNER=tt` one block deck, and `make tables` the gm/ID, leakage
-and delay tables that the device sizes cite.
+and delay tables that the device sizes cite. `make ber` sweeps the read model's bit-error rate
+against the bounce amplitude at every corner, runs the drawn column's bench beside it at tt and
+fs_hot, and writes build/ber/ber.md and doc/plots/ber.png (about 15 to 25 minutes on five cores).
 
 The project needs `signoff`, the sign-off tool installed on this machine. It runs every bench of
 `signoff/bocrin.toml` at the corners and mismatch samples of the specification and holds each
