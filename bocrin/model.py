@@ -209,7 +209,7 @@ class Read:
         never gets there."""
         if self.value != 1:
             raise ModelError("the timer ratio belongs to a read of 1")
-        if not math.isfinite(self.level_time):
+        if not math.isfinite(self.level_time) or self.sense <= self.wrl:
             return 0.0
         return (self.sense - self.wrl) / (self.level_time - self.wrl)
 
@@ -274,8 +274,6 @@ def read(path, value, bounce=None, drop=SENSE_DROP):
     if sense > HIGH_TIME:
         raise NoSense(f"STROBE would rise {1e9 * sense:.2f} ns after CLK, after CLK falls at "
                       f"{1e9 * HIGH_TIME:g} ns")
-    if wrl >= sense:
-        raise ModelError(f"WRL rises {1e9 * (wrl - sense):.3f} ns after the sense instant")
 
     # BRL leaves the precharge level at RPH. A read of 0 keeps the selected stack off.
     off = lambda v, s: path.current("i_zero", v, s)
@@ -293,16 +291,23 @@ def read(path, value, bounce=None, drop=SENSE_DROP):
         zero = path.current("i_zero", v, s)
         return zero + path.word_line(time, rph, wrl, rising) * (path.current("i_one", v, s) - zero)
 
-    # without a waveform WRL15 is a step, which the integration must not straddle
+    # Without a waveform WRL15 is a step, which the integration must not straddle. A WRL15
+    # that rises after the strobe leaves BRL at the precharge level at the sense instant.
     start = rph if path.wrl_time is not None else wrl
-    brl, _ = discharge(off, path.c_brl, supply(rph), rph, start, supply)
+    brl, _ = discharge(off, path.c_brl, supply(rph), rph, min(start, sense), supply)
     below = lambda time, v: (path.at("trip", supply(time)) - drop) - v
-    at_sense, level = discharge(on, path.c_brl, brl, start, sense, supply, watch=below,
-                                timed=True)
+    level = math.nan
+    if start < sense:
+        at_sense, level = discharge(on, path.c_brl, brl, start, sense, supply, watch=below,
+                                    timed=True)
+    else:
+        at_sense = brl
+        brl, _ = discharge(off, path.c_brl, at_sense, sense, start, supply)
     if math.isnan(level):
-        stop = min(LONGEST, wrl + 4 * (sense - wrl))
-        _, level = discharge(on, path.c_brl, at_sense, sense, stop, supply, watch=below,
-                             until_marked=True, timed=True)
+        stop = min(LONGEST, max(sense, start) + 4 * (sense - rph))
+        _, level = discharge(on, path.c_brl, at_sense if start < sense else brl,
+                             max(sense, start), stop, supply, watch=below, until_marked=True,
+                             timed=True)
     return Read(1, bounce, rph, wrl, sense, at_sense, path.at("trip", supply(sense)), level)
 
 

@@ -188,9 +188,11 @@ def test_garbled_parameters_fail(changes):
         path(**changes)
 
 
-def test_word_line_after_the_strobe_fails():
-    with pytest.raises(model.ModelError):
-        model.read(path(t_wrl=np.full(5, 2e-9)), 1)
+def test_word_line_after_the_strobe_leaves_brl_precharged():
+    late = model.read(path(t_wrl=np.full(5, 2e-9)), 1)
+    assert late.brl == pytest.approx(1.8)
+    assert late.margin == pytest.approx(0.9 - 1.8)
+    assert late.timer_ratio == 0.0
 
 
 # word line rise
