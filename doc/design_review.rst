@@ -335,7 +335,7 @@ Where the time goes
 
 CI runs the two configurations side by side: the macro on seven cores and the drawn column on the
 eighth. The table gives the CPU minutes of each bench, summed over its runs, and the peak resident
-memory of one of its ngspice runs, before the change and in two recorded attempts, which are
+memory of one of its ngspice runs, before the change and in three recorded attempts, which are
 named below the table.
 
 .. list-table::
@@ -346,96 +346,119 @@ named below the table.
      - CPU minutes before
      - First attempt
      - Second attempt
+     - Third attempt
      - Peak memory of a run
    * - hold_ncurve
      - 121 (24 samples at five corners, and tt)
      - 290
      - 70.4
      - 102.1
+     - 95.4
      - 1.6 GB
    * - wake
      - 5
      - 120
      - 34.6
      - 41.3
+     - 43.6
      - 2.6 GB
    * - rw_corner
      - 5, and 5 for the decoder fault before
      - 68
      - 54.8
      - 24.0
+     - 22.7
      - 2.7 GB
    * - decoder (new), and 5 runs for the decoder fault
      - 10
      - none
      - 1.7
      - 2.3
+     - 2.2
      - 0.3 GB
    * - write_ncurve
      - 120
      - 51
      - 7.4
      - 10.1
+     - 9.4
      - 0.14 GB
    * - column_bounce (column configuration)
      - 24
      - 33
      - 44.8
      - 62.9
+     - 58.7
      - 0.7 GB
    * - rw_full
      - 1
      - 24
      - 36.9
      - 16.1
+     - 14.7
      - 2.7 GB
    * - access
      - 5
      - 24
      - 35.8
      - 18.7
+     - 16.1
      - 2.7 GB
    * - bounce
      - 5
      - 19
      - 25.6
      - 21.1
+     - 19.2
      - 2.7 GB
    * - hold_free
      - 5
      - 18
      - 14.6
      - 19.0
+     - 17.4
      - 0.06 GB
    * - sleep_entry
      - 2
      - 11
      - 16.4
      - 5.6
+     - 5.9
      - 2.7 GB
    * - power
      - 1
      - 10
      - 15.2
      - 16.7
+     - 5.3
      - 2.6 GB
    * - leakage
      - 1
      - 8
      - 14.8
      - 15.8
+     - 17.1
      - 2.6 GB
+   * - model (new), and 5 runs for the model fault
+     - 10
+     - none
+     - none
+     - none
+     - 13.4
+     - 0.7 GB
    * - All
      -
      - about 680
      - 373
      - 355
+     - 344
      -
    * - CI wall time
      -
      - 98 min
      - 53 min 2 s
      - 45 min 45 s
+     - 46 min 11 s
      -
 
 "Before" is a run of commit 9276906 on a fresh clone (CI=true, empty HOME), timed from its run
@@ -472,6 +495,24 @@ the default solver: their rows come late in the order in which the runs start, s
 at 29 minutes, and they ran 16 minutes each. Putting them on KLU needs their nodesets mended
 first, since KLU stopped at a nodeset on a node that has no matrix element; that is the next
 attempt, with the same old-against-new runs.
+
+The landing run of commit 3fb0ec5, on the second attempt's benches, took 43 min 21 s, while a
+run of the same commit here on a fresh clone took 55 min 56 s: the same benches spread by about
+ten minutes from run to run on this machine, most of it in the hold and whole-macro runs.
+
+The third attempt is the CI run of 2026-12-27 on commit 9dc0120 (fresh clone, CI=true, empty
+HOME), with the power deck on KLU and the model bench and its fault added. The power deck's
+nodesets were mended (a resistor across each zero-volt source of the drawn column's cell names)
+and it went from 16 to 5 CPU minutes. The leakage deck stays on the default solver: on KLU its
+operating point fell into gmin stepping at tt and at ff_hot and left 252 cells off their state,
+and with a Newton limit of 1000 it was still unsolved after 16 minutes (design failures). The
+model bench and its fault add 13 CPU minutes. The run took 46 min 11 s, 71 s over the 45
+minutes, and 344 CPU minutes against the 320 aimed at. The rest of the run is set by the order
+in which the runs start: the leakage deck, 17 minutes long, starts after the last hold and wake
+runs, at 29 minutes, and nothing that starts later runs as long. Its fault check failed, because
+the model raised an error where the planted slip lets WRL15 rise after the strobe; commit
+eed8f01 makes that a failed read, and its CI run (named in the README) is the run of record.
+Three attempts are recorded, and the best time on this machine is the landing run's 43 min 21 s.
 
 Memory
 ------
@@ -774,6 +815,53 @@ by at most 0.15 mV (0.4 %). The access bench's VGND peak, which no row judges, m
 the two solvers place those points a little differently. The new deck at fs_hot with a 5 ps
 maximum step, run by hand up to 90 ns, gave 28.58 mV, so at 100 ps both read the peak low, the
 old deck by 0.12 mV and the new one by 0.82 mV.
+
+Power deck on KLU, and the drawn column's cell names
+-----------------------------------------------------
+
+The power deck now takes KLU, and every deck that reaches the drawn column's cells through their
+hierarchical names (power, leakage, wake) has a 1 kohm resistor across each of the zero-volt
+sources that give those names. Old runs: the CI run of 2026-12-26 on commit 3fb0ec5. New runs:
+``signoff sim signoff/bocrin.toml BENCH --corner C`` on the tree of commit 62acd9d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - Old
+     - New
+   * - power, tt
+     - idd_avg_ua
+     - 85.948
+     - 88.312
+   * - power, tt
+     - column_write_pj
+     - 0.811
+     - 0.980
+   * - leakage, ff_hot
+     - sleep_ratio_pct
+     - 31.1964
+     - 31.197
+   * - leakage, ff_hot
+     - sleep_columns_na
+     - 27.3205
+     - 27.321
+   * - wake, tt
+     - every figure
+     - wake_ns 0.0838, vgnd_sleep_mv 286.2356
+     - the same
+
+The leakage and wake figures are the same within their printed precision. The power figure moved
+by 2.7 %, past what the comparison allows, because the old deck was wrong: its operating point
+fell into gmin stepping, and every cell of the drawn column started at 0.71 V on both nodes
+(the initial transient solution of the old run), so some of the measured writes did not flip a
+cell. The new deck converges without gmin stepping with every cell in its state, and its figure
+stays inside the 100 uA limit. The failure notes give the cause.
+
+The column bench's trip table now starts 0.15 V below the bounced supply, so that ``make ber``
+can run it above a 225 mV bounce; at 150 mV it is the same five points, and the bench also prints
+how many of its five reads leave Q right.
 
 Column bench against the macro's bounce bench
 ----------------------------------------------
