@@ -725,3 +725,17 @@ fully bounced.
 
 Fix: the model ends the edges at its own unbounced sense instant. Its margin then lies 1 to 13 mV
 below the column bench at the four corners where that bench gives a figure (doc/model.rst).
+
+Model fault without a figure
+----------------------------
+
+Seen in the CI run of commit 9dc0120: the fault check of the WRL driver slip failed, because at
+ss_cold and sf_hot the patched model bench exited with "WRL rises 0.084 ns after the sense
+instant" and gave no figure, so its row went from pass to error, not to fail.
+
+Cause: the model refused a read whose word line rises after the strobe, which is exactly what
+the slip does at the slower corners.
+
+Fix: such a read leaves BRL at its precharge level at the sense instant, so a read of 1 has a
+negative margin and no timer ratio (commit eed8f01). A patched run at ss_cold then gave a margin
+of -862 mV.
