@@ -511,7 +511,8 @@ minutes, and 344 CPU minutes against the 320 aimed at. The rest of the run is se
 in which the runs start: the leakage deck, 17 minutes long, starts after the last hold and wake
 runs, at 29 minutes, and nothing that starts later runs as long. Its fault check failed, because
 the model raised an error where the planted slip lets WRL15 rise after the strobe; commit
-eed8f01 makes that a failed read, and its CI run (named in the README) is the run of record.
+eed8f01 makes that a failed read, and its CI run (named in the README) is the run of record:
+green in 46 min 13 s with the same figures, both faults caught.
 Three attempts are recorded, and the best time on this machine is the landing run's 43 min 21 s.
 
 Memory

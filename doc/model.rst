@@ -216,7 +216,8 @@ The model's fault is a slip in the decoder, which stays schematic: the pull-up o
 row 15 typed at a tenth of its width (``tests/faults/decoder_wrl15_driver.patch``). A patched run
 of the model bench at tt gave a margin of -425 mV and a timer ratio of 0.52, and the transistor
 access deck misread the 1 as well, so the fault fails the model_bounce_margin row by a wide
-margin. At ff_hot the same patch left the model's margin at +315 mV with a timer ratio of 1.18,
+margin. In the CI run of commit eed8f01 the patched bench gave -792, -862, 4, 329 and -861 mV at
+tt, ss_cold, ff_hot, fs_hot and sf_hot. At ff_hot the same patch left the model's margin at +315 mV with a timer ratio of 1.18,
 while the transistors misread there too: BRL crossed the trip point 0.1 ns before the strobe,
 too late for the sense output and the register, a time that the margin leaves out and the timer
 ratio's 1.5 rule is there to keep. The footer typed at a tenth of its width, the first choice,

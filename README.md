@@ -34,8 +34,8 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
 
 Column 15 is the drawn column, simulated from its extraction (capacitance only), and the wire
 loads of the other 15 columns come from the same extraction. Every other block is a schematic.
-The figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run` with `CI=true`
-and an empty HOME, commit 14b876b, 46 min), every row at every corner of its rows and 24
+The figures below come from the CI run of 2026-12-27 on a clean clone (`.ci/run` with `CI=true`
+and an empty HOME, commit eed8f01, 46 min), every row at every corner of its rows and 24
 mismatch samples where the row asks for them.
 
 | Row | Limit | Worst figure | Corner of the worst | Other corners |
@@ -54,15 +54,15 @@ mismatch samples where the row asks for them.
 | retention | at least 512 bits | 512 bits | all five | |
 | sleep_leakage | at most 35 % | 31.2 % | ff_hot | |
 | sleep_current (stretch) | at most 2 uA | 0.125 uA | ff_hot | |
-| supply_current | at most 100 uA | 85.9 uA | tt | |
+| supply_current | at most 100 uA | 88.3 uA | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
 | sleep_entry_vgnd (own row) | at most 80 mV | 39.4 mV | ff_hot | fs_hot 28.3 |
 | decoder_select (own row) | at least 32 word lines | 32 word lines | all five | |
 | column_bounce_margin (drawn column) | at least 150 mV, mean minus 3 sigma | 596.9 mV | tt, 24 samples | |
 | column_timer_ratio (own row) | at least 1.5 | 4.19 | tt, worst of 24 samples | |
-| model_access | at most 15 % | MA_WORST | MA_WHERE | MA_OTHER |
-| model_bounce_margin (own row) | at least 150 mV | MM_WORST | MM_WHERE | MM_OTHER |
-| model_timer_ratio (own row) | at least 1.5 | MR_WORST | MR_WHERE | MR_OTHER |
+| model_access | at most 15 % | 3.08 % | ff_hot | from 0.16 % |
+| model_bounce_margin (own row) | at least 150 mV | 504.8 mV | fs_hot | up to 704.3 mV |
+| model_timer_ratio (own row) | at least 1.5 | 4.00 | ff_hot | up to 5.58 |
 
 The column configuration runs its 24 mismatch samples at the typical corner only, and the macro's
 bounce_margin row holds the same margin at every corner with this column extracted as the macro's
@@ -71,7 +71,9 @@ against the timer, gave 450.7 mV and a timer ratio of 4.10 (`signoff sim signoff
 column_bounce --corner fs_hot --samples 24`, commit 3fd8cfb). The column bench stands for the other
 15 columns with one schematic column that carries the extracted wiring, its currents taken 15
 times; the design review, in its section on CI time, sets its margin beside the macro bounce
-bench's at every corner. In the CI run named above the planted decoder fault was caught by the
+bench's at every corner. In the CI run named above the model's planted fault, the WRL driver of
+row 15 at a tenth of its pull-up width, was caught by the model_bounce_margin row (-792, -862 and
+-861 mV at tt, ss_cold and sf_hot, 4 mV at ff_hot), and the planted decoder fault by the
 decoder_select row, whose bench drives every address of the decoder alone with a write and a read
 phase (28 of 32 word lines at every corner), and the planted layout fault by LVS.
 
@@ -81,7 +83,7 @@ passes DRC in KLayout and Magic and LVS in netgen.
 ![Drawn farthest column](doc/plots/column_layout.png)
 
 The supply current is the macro's alone: the Q-load flip-flops have their own supply. By block,
-the power bench at tt in the same CI run puts 1.56 pJ a cycle into the control, 0.76 pJ into the
+the power bench at tt in the same CI run puts 1.56 pJ a cycle into the control, 0.84 pJ into the
 16 columns (array, bitlines, BRL and sense), 0.51 pJ into the data latches and output registers
 with their Q loads, 0.27 pJ into the decoder and nothing measurable into the footer.
 
@@ -134,7 +136,7 @@ Two commands do all set-up, on a machine with ngspice, the sky130A kit under `PD
     make sim     # builds the Python environment, runs rw_full at tt and prints its figures
     make test    # pytest, then signoff run on the macro and on the drawn column
 
-`make test` took 45 min 45 s in the CI run named above, on this machine's eight cores: the macro
+`make test` took 46 min 13 s in the CI run named above, on this machine's eight cores: the macro
 on seven and the drawn column on the eighth. The design review gives the CPU minutes and peak
 memory of each bench.
 
