@@ -114,8 +114,10 @@ sign-off run named in the README. "Pending" means that the case is on ``signoff/
        pfet_01v8 pull-ups of the periphery that are off in sleep. With every such pull-up in the
        control block, the data latches, the output registers and the Q drivers on pfet_01v8_hvt,
        and the read-path pull-ups widened for the hvt drive at ss_cold, the leakage bench at
-       ff_hot gave 0.125 uA (met) and the access bench at ss_cold 2.80 ns (``signoff sim`` runs on
-       commit ebe11e8).
+       ff_hot gave 0.125 uA with every input and Q low (met) and the access bench at ss_cold
+       2.80 ns (``signoff sim`` runs on commit ebe11e8). With Q holding ones the output
+       registers' slave input gates, which are not hvt, leak more, and the leakage bench does not
+       measure that state.
    * - R11
      - medium
      - At the cold corners the array leaks less than ngspice's default GMIN currents inject, so the

@@ -604,9 +604,17 @@ corner the input latches close late. LAT fell 0.7 ns after CLK, while the bench 
 phase turned into a write of row 15 (RPH rose for 0.3 ns, then WPH and WL15 rose). A rerun of
 the same deck with the control nets saved showed the sequence.
 
-Fix: none yet. The input hold time is the control block's, and the hold time that the macro
-can promise is still to be set. The column rows run at tt only, so CI does not see this case,
-and it stands in ``signoff/pending``.
+The whole macro does the same. In a run at ss_cold with column 15 extracted, the bounce at the
+rising edge of a read of row 15 followed by a write of row 14, CLK through clkbuf_1 and clkbuf_4
+and the inputs from sky130_fd_sc_hd__dfrtp_1 flip-flops on a clean supply clocked by the macro's
+own CLK net, LAT fell 0.577 ns after the CLK pin and WE moved 0.446 ns after it, so the read
+overwrote row 15 (15 of 16 bits wrong on the next read). Without the bounce LAT fell 0.236 ns
+after the pin and the pattern read right. Runs whose inputs change at the falling edge of CLK
+read right under the bounce at every corner.
+
+Fix: none in the circuit. The README states the input hold, 0.7 ns after CLK under the bounce at
+ss_cold, and that inputs launched by flip-flops on the macro's clock break it. The column rows run
+at tt only, so CI does not see this case, and it stands in ``signoff/pending``.
 
 Wake bench's level at the transient's gmin extrapolated
 -------------------------------------------------------

@@ -30,6 +30,29 @@ The macro is designed at transistor level in hand-written ngspice netlists on th
                                               +-------------------+
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | A rising edge starts an access |
+| EN | in | Access enable, taken at the rising edge |
+| WE | in | 1 writes and 0 reads, taken at the rising edge |
+| A0..A3 | in | Row address, taken at the rising edge |
+| D0..D15 | in | Write data, taken at the rising edge |
+| Q0..Q15 | out | Read data, which changes once a read, one register delay after the sense instant, and holds until the next read |
+| SLEEP | in | 1 turns the footer off and holds the array in retention |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The SPICE port order of `bocrin_sram256` is `CLK EN WE A0..A3 D0..D15 Q0..Q15 SLEEP VDD VSS`.
+Every input (EN, WE, A0 to A3, D0 to D15 and SLEEP) is taken by a latch that is open while the
+precharge is on and closes after the rising edge of CLK, up to 0.7 ns after it at ss_cold under the
+150 mV bounce of VDD and ground (a run of the column bench on commit 9276906, in the design failure
+notes). An input must stay stable until then. Inputs launched by flip-flops on the macro's own
+clock move sooner and fail there, because a read then becomes a write of the addressed row. Inputs
+launched from the falling edge of CLK meet this hold by a wide margin. The benches move every input
+0.5 ns after the rising edge on a 20 ns period, which holds without bounce. No setup time has been
+characterised.
+
 ## Results
 
 Column 15 is the drawn column, simulated from its extraction (capacitance only), and the wire
@@ -43,7 +66,7 @@ mismatch samples where the row asks for them.
 | function_typical | at least 512 bits | 512 bits | tt | |
 | function | at least 128 bits | 128 bits | all five | |
 | access | at most 5 ns | 2.803 ns | ss_cold | from 1.522 ns |
-| bounce_margin | at least 150 mV | 510.2 mV | fs_hot | up to 731.8 mV |
+| bounce_margin | at least 150 mV | 510.2 mV | fs_hot | up to 731.8 mV, bounce edges ending at the unbounced sense instant |
 | bounce_read | at least 64 bits | 64 bits | all five | |
 | write_trip | at least 200 mV, mean minus 3 sigma | 543.3 mV | sf_hot | |
 | hold_svnm | at least 80 mV, mean minus 3 sigma | 452.2 mV | sf_hot | tt 553.3, ss_cold 460.4, ff_hot 614.7, fs_hot 650.4 |
@@ -53,7 +76,7 @@ mismatch samples where the row asks for them.
 | wake_read | at least 32 bits | 32 bits | all five | |
 | retention | at least 512 bits | 512 bits | all five | |
 | sleep_leakage | at most 35 % | 31.2 % | ff_hot | |
-| sleep_current (stretch) | at most 2 uA | 0.125 uA | ff_hot | |
+| sleep_current (stretch) | at most 2 uA | 0.125 uA | ff_hot | with every input and Q low |
 | supply_current | at most 100 uA | 88.3 uA | tt | |
 | sleep_entry_read (own row) | at least 32 bits | 32 bits | ff_hot, fs_hot | |
 | sleep_entry_vgnd (own row) | at most 80 mV | 39.4 mV | ff_hot | fs_hot 28.3 |
@@ -63,6 +86,15 @@ mismatch samples where the row asks for them.
 | model_access | at most 15 % | 3.08 % | ff_hot | from 0.16 % |
 | model_bounce_margin (own row) | at least 150 mV | 504.8 mV | fs_hot | up to 704.3 mV |
 | model_timer_ratio (own row) | at least 1.5 | 4.00 | ff_hot | up to 5.58 |
+
+The bounce benches end each 1 ns bounce edge at the sense instant of an unbounced read, and their
+margins hold for that placement. Under the droop the strobe timer runs slow and a read senses
+later, so a release edge that comes later than the bench places it leaves less margin. In runs of
+the whole macro at fs_hot with column 15 extracted, a read of 0 of row 15 after a drooped
+precharge with 15 ones in the column sensed 3.17 ns after the clock edge against 2.14 ns
+unbounced, and kept 489 mV with the release edge placed as the bench places it and down to 445 mV
+with it starting 2.0 ns after the clock edge. No read failed and the 150 mV limit held at every
+placement that was tried.
 
 The column configuration runs its 24 mismatch samples at the typical corner only, and the macro's
 bounce_margin row holds the same margin at every corner with this column extracted as the macro's
@@ -89,8 +121,10 @@ with their Q loads, 0.27 pJ into the decoder and nothing measurable into the foo
 
 Every pull-up that is off in sleep in the control block, the data latches, the output registers
 and the Q drivers is a pfet_01v8_hvt device, and the pull-ups on the read path are widened for
-its drive at ss_cold. That brought the sleep current from 20.3 uA to 0.125 uA at ff_hot, and the
-access time at ss_cold from 2.65 ns to 2.80 ns.
+its drive at ss_cold. That brought the sleep current at ff_hot with every input and Q low from
+20.3 uA to 0.125 uA, and the access time at ss_cold from 2.65 ns to 2.80 ns. With Q holding ones
+the output registers' slave input gates, which are not hvt, leak more, and the leakage bench does
+not measure that state.
 
 The sleep leakage share counts everything that the column supply draws in both states: the cells,
 their bitlines, and the precharges, keepers, senses and write drivers, with the data latches and
