@@ -93,8 +93,8 @@ XDL6 d3_n d3 VDD VSS bocrin_control_inv wn=0.42 wp=0.42 l=0.5
 * time, so its driver is sized for a fanout near 5 (tables: FO4 ss_cold). The hvt pull-up is
 * not widened, because LAT_N swings in every cycle. Without bounce LAT_N rises 0.44 ns after
 * CLK at ss_cold, ahead of inputs that move 0.5 ns after the edge (block deck control). Under the
-* 150 mV bounce of VDD and ground the latches close up to 0.7 ns after CLK at ss_cold, so the
-* macro's input hold is that figure.
+* 150 mV bounce of VDD and ground the latches close up to 0.7 ns after CLK at ss_cold (column
+* bench), so the macro's input hold is that figure.
 XLAT ck d3 LAT VDD VSS bocrin_control_nor2 wn=2.52 wp=3.36
 XLATN LAT LAT_N VDD VSS bocrin_control_inv_hvt wn=1.68 wp=3.36
 

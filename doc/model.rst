@@ -41,13 +41,13 @@ Access time is t_phase + t_timer + the slower of the STROBE to Q delays, all at 
 (design review P1). BRL falls while the timer runs, so it enters only the margin and the timer
 ratio.
 
-Bounce follows the benches: a square bounce of both rails by b, with 1 ns linear edges that end
-at the sense instant of an unbounced read, as the benches place them. Under the droop the strobe
-timer runs slow and a read senses later, so an edge placed later leaves less margin than the
-model and the benches give. In a "falling" read the
-rails move in while the read runs; in a "rising" read they start bounced and move back out. The
-margin under bounce is the least of the reads of 1 and 0 under both edges. BRL's capacitance is taken to the local VSS, where its
-junctions and most of its wiring sit, so a rail step leaves V unchanged.
+Bounce follows the benches: a square bounce of both rails by b, with 1 ns linear edges that end at
+the sense instant of an unbounced read, as the benches place them. Under the droop the strobe timer
+runs slow and a read senses later, so an edge placed later leaves less margin than the model and
+the benches give. In a "falling" read the rails move in while the read runs; in a "rising" read
+they start bounced and move back out. The margin under bounce is the least of the reads of 1 and 0
+under both edges. BRL's capacitance is taken to the local VSS, where its junctions and most of its
+wiring sit, so a rail step leaves V unchanged.
 
 Spread and error rate
 ---------------------
@@ -231,14 +231,14 @@ Bit-error sweep
 ---------------
 
 ``make ber`` (``bocrin/ber.py``) runs the model bench at every corner, characterises the blocks
-again on a wider supply grid (down to the lowest supply at which the timing deck still starts
-in its state, 0.52 to 0.92 V), and steps the bounce amplitude by 10 mV from 0 until the model's
+again on a wider supply grid (down to the lowest supply at which the timing deck still starts in
+its state, 0.52 to 0.92 V), and steps the bounce amplitude by 10 mV from 0 until the model's
 bit-error rate exceeds 1e-3. Its bounce edges end at the sense instant of the unbounced read, as in
-the model's rows, and no other placement was swept. A read whose strobe would rise after the clock falls never senses
-and counts as an error for certain, and so does an amplitude at which a one-sigma shift of a
-timer device pushes the strobe there. It then runs the transistor column bench at tt and
-fs_hot, without mismatch, at 150 mV and at the first amplitude over 1e-3. The run below is
-``make ber`` at commit e8d28e3 (18.7 min of wall time on five cores, 84 CPU minutes); its full
+the model's rows, and no other placement was swept. A read whose strobe would rise after the clock
+falls never senses and counts as an error for certain, and so does an amplitude at which a
+one-sigma shift of a timer device pushes the strobe there. It then runs the transistor column bench
+at tt and fs_hot, without mismatch, at 150 mV and at the first amplitude over 1e-3. The run below
+is ``make ber`` at commit e8d28e3 (18.7 min of wall time on five cores, 84 CPU minutes); its full
 report is build/ber/ber.md and its plot doc/plots/ber.png.
 
 .. list-table::
