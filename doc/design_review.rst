@@ -349,6 +349,7 @@ named below the table.
      - First attempt
      - Second attempt
      - Third attempt
+     - Latest run
      - Peak memory of a run
    * - hold_ncurve
      - 121 (24 samples at five corners, and tt)
@@ -356,6 +357,7 @@ named below the table.
      - 70.4
      - 102.1
      - 95.4
+     - 61.7
      - 1.6 GB
    * - wake
      - 5
@@ -363,6 +365,7 @@ named below the table.
      - 34.6
      - 41.3
      - 43.6
+     - 29.9
      - 2.6 GB
    * - rw_corner
      - 5, and 5 for the decoder fault before
@@ -370,6 +373,7 @@ named below the table.
      - 54.8
      - 24.0
      - 22.7
+     - 15.0
      - 2.7 GB
    * - decoder (new), and 5 runs for the decoder fault
      - 10
@@ -377,6 +381,7 @@ named below the table.
      - 1.7
      - 2.3
      - 2.2
+     - 1.7
      - 0.3 GB
    * - write_ncurve
      - 120
@@ -384,6 +389,7 @@ named below the table.
      - 7.4
      - 10.1
      - 9.4
+     - 8.4
      - 0.14 GB
    * - column_bounce (column configuration)
      - 24
@@ -391,6 +397,7 @@ named below the table.
      - 44.8
      - 62.9
      - 58.7
+     - 35.9
      - 0.7 GB
    * - rw_full
      - 1
@@ -398,6 +405,7 @@ named below the table.
      - 36.9
      - 16.1
      - 14.7
+     - 10.7
      - 2.7 GB
    * - access
      - 5
@@ -405,6 +413,7 @@ named below the table.
      - 35.8
      - 18.7
      - 16.1
+     - 10.7
      - 2.7 GB
    * - bounce
      - 5
@@ -412,6 +421,7 @@ named below the table.
      - 25.6
      - 21.1
      - 19.2
+     - 12.1
      - 2.7 GB
    * - hold_free
      - 5
@@ -419,6 +429,7 @@ named below the table.
      - 14.6
      - 19.0
      - 17.4
+     - 15.7
      - 0.06 GB
    * - sleep_entry
      - 2
@@ -426,6 +437,7 @@ named below the table.
      - 16.4
      - 5.6
      - 5.9
+     - 4.1
      - 2.7 GB
    * - power
      - 1
@@ -433,6 +445,7 @@ named below the table.
      - 15.2
      - 16.7
      - 5.3
+     - 2.5
      - 2.6 GB
    * - leakage
      - 1
@@ -440,6 +453,7 @@ named below the table.
      - 14.8
      - 15.8
      - 17.1
+     - 7.6
      - 2.6 GB
    * - model (new), and 5 runs for the model fault
      - 10
@@ -447,6 +461,7 @@ named below the table.
      - none
      - none
      - 13.4
+     - 9.0
      - 0.7 GB
    * - All
      -
@@ -454,6 +469,7 @@ named below the table.
      - 373
      - 355
      - 344
+     - 225
      -
    * - CI wall time
      -
@@ -461,6 +477,7 @@ named below the table.
      - 53 min 2 s
      - 45 min 45 s
      - 46 min 11 s
+     - 29 min 34 s
      -
 
 "Before" is a run of commit 9276906 on a fresh clone (CI=true, empty HOME), timed from its run
@@ -515,7 +532,19 @@ runs, at 29 minutes, and nothing that starts later runs as long. Its fault check
 the model raised an error where the planted slip lets WRL15 rise after the strobe; commit
 eed8f01 makes that a failed read, and its CI run (named in the README) is the run of record:
 green in 46 min 13 s with the same figures, both faults caught.
-Three attempts are recorded, and the best time on this machine is the landing run's 43 min 21 s.
+Three attempts are recorded.
+
+The latest run is the CI run of 2026-12-27 on commit 62c0d7a (fresh clone beside the project,
+CI=true, empty HOME), with nothing but a comment of the control block changed in the circuits,
+benches and configurations since the run of record (commit eed8f01). It was green in 29 min 34 s
+with 225 CPU minutes, the worst figure and range of every row as the README gives them, the macro
+SIGNOFF OPEN with only the seven sequencer rows open, both macro faults caught and the column
+SIGNOFF PASS. Most benches ran a third to a half faster than in the third attempt (hold_free and
+write_ncurve about a tenth), and the hold, wake and hold_free benches' own ngspice CPU times agree
+with the run folders' wall times. The cause of the spread was not established here: a run of commit
+b4c9f49, on the same circuit and benches, took 38 min 57 s on this machine just before it, and the
+landing run of commit c0b2645 took 54 min 31 s. Peak memory in the latest run, polled the same way,
+lay within 0.12 GB of the column beside it, with 2.7 GB for every whole-macro deck.
 
 Memory
 ------

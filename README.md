@@ -170,9 +170,10 @@ Two commands do all set-up, on a machine with ngspice, the sky130A kit under `PD
     make sim     # builds the Python environment, runs rw_full at tt and prints its figures
     make test    # pytest, then signoff run on the macro and on the drawn column
 
-`make test` took 46 min 13 s in the CI run named above, on this machine's eight cores: the macro
-on seven and the drawn column on the eighth. The design review gives the CPU minutes and peak
-memory of each bench.
+`make test` took 46 min 13 s in the CI run named above, on this machine's eight cores: the macro on
+seven and the drawn column on the eighth. The CI run of 2026-12-27 on commit 62c0d7a gave the same
+worst figure and range for every row in 29 min 34 s. The design review gives the CPU minutes and
+peak memory of each bench.
 
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, `make block
 DECK=benches/blocks/control.sp CORNER=tt` one block deck, and `make tables` the gm/ID, leakage
