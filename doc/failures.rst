@@ -413,6 +413,18 @@ ptaps at the bottom.
 
 Fix: a mirrored tap row between the array and the periphery.
 
+Drawn column: psdm enclosure of the bottom substrate tap
+--------------------------------------------------------
+
+Seen in a KLayout DRC run outside the sign-off, on one drawn column (psd.5a, psdm enclosure of
+diffusion or tap, 0.125 um): one violation at the left end of the ptap along the bottom of the
+periphery. The sign-off's KLayout and Magic decks passed the same layout.
+
+Cause: that ptap began 0.115 um from the cell edge, where its psdm ends.
+
+Fix: the ptap begins 0.125 um from the cell edge. The layout tests check psdm's and nsdm's
+enclosure of tap and diffusion in the drawn column.
+
 Inner nets of the extracted column not reached by their schematic names
 -----------------------------------------------------------------------
 

@@ -402,10 +402,11 @@ def periphery():
     cut(cell, MCON, 5.0, y_sense)
     y_sense_vss = s_rows["VSS"]
 
-    # substrate taps along the bottom, VSS rail over them
+    # substrate taps along the bottom, VSS rail over them; the tap starts 0.125 in from the cell
+    # edge, where the psdm ends, for psdm's enclosure of tap (psd.5a)
     y_tap = -7.565
     box(cell, PSDM, 0, -7.895, w, -7.235)
-    box(cell, TAP, 0.115, y_tap - 0.205, 6.37, y_tap + 0.205)
+    box(cell, TAP, 0.125, y_tap - 0.205, 6.37, y_tap + 0.205)
     for k in range(18):
         cut(cell, LICON, 0.285 + 0.34 * k, y_tap)
     box(cell, LI, 0.115, y_tap - 0.085, 6.3, y_tap + 0.085)

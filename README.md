@@ -110,7 +110,9 @@ decoder_select row, whose bench drives every address of the decoder alone with a
 phase (28 of 32 word lines at every corner), and the planted layout fault by LVS.
 
 The drawn column is 6.62 um wide and 28.2 um tall, with a 6.62 um by 1.085 um bitcell. It
-passes DRC in KLayout and Magic and LVS in netgen.
+passes DRC in KLayout and Magic and LVS in netgen. The sign-off's DRC decks do not report the
+kit's implant enclosure rules psd.5a and nsd.5a (0.125 um of psdm or nsdm round diffusion and
+tap); tests/test_layout.py checks both on the drawn column.
 
 ![Drawn farthest column](doc/plots/column_layout.png)
 
@@ -161,6 +163,11 @@ bit-error rate against the bounce amplitude.
 
 The sequencer and its flow and the datasheet are not built yet, and their rows are listed in
 `signoff/pending`.
+
+## Known issues
+
+None outside the rows in `signoff/pending`. A kit rule or project limit that a check outside the
+sign-off finds broken is listed here by its check's name, with its figure.
 
 ## Use
 
