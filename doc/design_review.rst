@@ -546,6 +546,16 @@ b4c9f49, on the same circuit and benches, took 38 min 57 s on this machine just 
 landing run of commit c0b2645 took 54 min 31 s. Peak memory in the latest run, polled the same way,
 lay within 0.12 GB of the column beside it, with 2.7 GB for every whole-macro deck.
 
+The CI run of 2026-12-27 on commit 981d9e1 (fresh clone beside the project, CI=true, empty HOME),
+whose only change to the circuits since commit 62c0d7a is the drawn column's bottom ptap, 10 nm
+narrower, was green in 59 min 51 s with 435 CPU minutes and the same worst figure and range of
+every row. Each bench took 1.7 to 2.4 times its CPU minutes of the latest run (hold_ncurve 110.1,
+wake 58.4, rw_corner 29.3, decoder and its fault 2.9, write_ncurve 14.6, column_bounce 79.5,
+rw_full 21.0, access 20.4, bounce 26.1, hold_free 30.5, sleep_entry 8.1, power 5.2, leakage 18.3,
+model and its fault 16.0), and the hold, wake and hold_free benches' own ngspice CPU times again
+agree with their run folders' wall times, so the same decks did half the work per CPU second.
+What slowed the machine in that run was not established here; peak memory was not polled.
+
 Memory
 ------
 
