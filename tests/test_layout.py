@@ -1,16 +1,16 @@
 """Implant enclosure of the drawn column (psd.5a and nsd.5a of the kit's rules, 0.125 um).
 
-The sign-off's DRC decks do not report these two rules, so this test draws the column with
-layout/column.py and checks them on the flattened layout.
+The sign-off's DRC passed a layout that broke psd.5a, so this test draws the column with
+layout/column.py and checks psd.5a and its nsdm twin on the flattened layout.
 """
 
 import importlib.util
 from pathlib import Path
 
 import gdstk
+import pytest
 
 ROOT = Path(__file__).parent.parent
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 ENCLOSURE = 0.125
 GRID = 0.005
 
@@ -20,6 +20,10 @@ def load_column():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+COLUMN = load_column()
+DIFF, TAP, NSDM, PSDM = COLUMN.DIFF, COLUMN.TAP, COLUMN.NSDM, COLUMN.PSDM
 
 
 def shapes(cell, layer):
@@ -36,17 +40,18 @@ def enclosure_misses(cell, implant):
     return [p.bounding_box() for p in gdstk.boolean(grown, implant_region, "not")]
 
 
+@pytest.fixture(scope="module")
 def flat_column():
-    top, _ = load_column().column()
+    top, _ = COLUMN.column()
     return top.copy("bocrin_column_far_flat").flatten()
 
 
-def test_psdm_encloses_p_diffusion_and_tap():
-    assert enclosure_misses(flat_column(), PSDM) == []
+def test_psdm_encloses_p_diffusion_and_tap(flat_column):
+    assert enclosure_misses(flat_column, PSDM) == []
 
 
-def test_nsdm_encloses_n_diffusion_and_tap():
-    assert enclosure_misses(flat_column(), NSDM) == []
+def test_nsdm_encloses_n_diffusion_and_tap(flat_column):
+    assert enclosure_misses(flat_column, NSDM) == []
 
 
 def tap_in_implant(inset):

@@ -110,9 +110,9 @@ decoder_select row, whose bench drives every address of the decoder alone with a
 phase (28 of 32 word lines at every corner), and the planted layout fault by LVS.
 
 The drawn column is 6.62 um wide and 28.2 um tall, with a 6.62 um by 1.085 um bitcell. It
-passes DRC in KLayout and Magic and LVS in netgen. The sign-off's DRC decks do not report the
-kit's implant enclosure rules psd.5a and nsd.5a (0.125 um of psdm or nsdm round diffusion and
-tap); tests/test_layout.py checks both on the drawn column.
+passes DRC in KLayout and Magic and LVS in netgen. The sign-off's DRC passed a layout that broke
+the kit's psd.5a (0.125 um of psdm round p diffusion and tap); tests/test_layout.py checks psd.5a
+and nsd.5a, its nsdm twin, on the drawn column.
 
 ![Drawn farthest column](doc/plots/column_layout.png)
 
