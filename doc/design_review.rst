@@ -554,7 +554,12 @@ wake 58.4, rw_corner 29.3, decoder and its fault 2.9, write_ncurve 14.6, column_
 rw_full 21.0, access 20.4, bounce 26.1, hold_free 30.5, sleep_entry 8.1, power 5.2, leakage 18.3,
 model and its fault 16.0), and the hold, wake and hold_free benches' own ngspice CPU times again
 agree with their run folders' wall times, so the same decks did half the work per CPU second.
-What slowed the machine in that run was not established here; peak memory was not polled.
+The CI run of commit e29a623 just after it, with only a test and the README changed, was green
+in 63 min 52 s with 485 CPU minutes and the same figures again (hold_ncurve 122.7, wake 67.0,
+rw_corner 25.7, decoder and its fault 2.8, write_ncurve 18.4, column_bounce 93.5, rw_full 21.1,
+access 22.3, bounce 27.8, hold_free 33.2, sleep_entry 7.7, power 6.1, leakage 20.3, model and its
+fault 16.5). Both runs are over the 45-minute budget; what slowed the machine in them was not
+established here, and peak memory was not polled in either.
 
 Memory
 ------

@@ -181,8 +181,8 @@ Two commands do all set-up, on a machine with ngspice, the sky130A kit under `PD
 seven and the drawn column on the eighth. The CI run of 2026-12-27 on commit 62c0d7a gave the same
 worst figure and range for every row in 29 min 34 s, and the CI run of commit 981d9e1, with the
 drawn column's bottom ptap 10 nm narrower, gave them again in 59 min 51 s, every bench taking 1.7
-to 2.4 times the CPU minutes of the run before. The design review gives the CPU minutes and peak
-memory of each bench.
+to 2.4 times the CPU minutes of the run before, and the CI run of commit e29a623 in 63 min 52 s.
+The design review gives the CPU minutes and peak memory of each bench.
 
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, `make block
 DECK=benches/blocks/control.sp CORNER=tt` one block deck, and `make tables` the gm/ID, leakage
